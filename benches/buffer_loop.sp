@@ -1,0 +1,151 @@
+buffer_loop: output buffer loop gain into 10 kOhm and 20 pF
+* ------------------------------------------------------------------------------
+* buffer_loop.sp   output buffer stability and supply current
+* ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Supplies and bias
+* ==============================================================================
+
+vdd      vdd      0        {vdd}
+vsense   vdd      vddbuf   0
+
+iib      vdd      ib       10u
+rib      vdd      ib       10meg
+
+* cascode gates of the midrail follower, from sources until the bias block lands
+vcn      vcn      0        0.95
+vcp      vcp      0        {vdd-0.95}
+
+* ==============================================================================
+* Midrail follower for the gain network
+* ==============================================================================
+
+vmidsrc  vmidsrc  0        {vmid}
+rmid     vmidsrc  vmidin   10k
+
+iibvmb   vdd      ibvmb    2.5u
+ribvmb   vdd      ibvmb    10meg
+iitvmb   vdd      itvmb    2.5u
+ritvmb   vdd      itvmb    10meg
+
+xvmb     vdd 0 vmidin vmb vmb vdd ibvmb itvmb vcn vcp ccii
+
+* ==============================================================================
+* Buffer with the state node, load and loop break
+* ==============================================================================
+
+* state node V2
+vstate   state    0        dc {vmid} sin({vmid} 0.1 1meg)
+rstate   state    inp      10k
+cstate   inp      0        5p
+
+xbuf     vddbuf 0 inp inn fb out vmb ib out_buffer
+
+* electrode driver input
+rload    out      vret     10k
+vret     vret     0        0.9
+cload    out      0        20p
+
+* loop break, closed at DC and open at AC
+lbreak   fb       inn      1g
+cbreak   inn      vac      1
+vac      vac      0        dc 0 ac 1
+
+.control
+set num_threads=1
+
+* ==============================================================================
+* Loop gain
+* ==============================================================================
+
+save v(fb) v(inn)
+ac dec 50 1k 1g
+
+let loop      = -v(fb)/v(inn)
+let loop_db   = db(loop)
+let loop_deg  = 180/pi*cph(loop)
+
+* A failed meas keeps the old value, so each one starts from a value it can
+* never return.
+let crossing  = -1
+let phase_ugf = 999
+let gain_1mhz = -999
+meas ac crossing  when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg at=crossing
+meas ac gain_1mhz find loop_db at=1e6
+if crossing < 0
+  echo "buffer_loop: no unity-gain crossing"
+  quit 1
+end
+if phase_ugf > 360
+  echo "buffer_loop: no phase at the crossing"
+  quit 1
+end
+if gain_1mhz < -900
+  echo "buffer_loop: no loop gain at 1 MHz"
+  quit 1
+end
+
+let phase_margin = 180 + phase_ugf
+let unity_mhz    = crossing/1e6
+echo "phase_margin_deg = $&phase_margin"
+echo "loop_gain_1mhz_db = $&gain_1mhz"
+echo "unity_gain_mhz = $&unity_mhz"
+
+* ==============================================================================
+* Closed loop at 1 MHz
+* ==============================================================================
+
+* Shrink the break so the loop closes for the transient.
+alter @lbreak[inductance] = 1e-12
+alter @cbreak[capacitance] = 1e-18
+
+save v(out) v(inp) i(vsense)
+tran 1n 20u 10u 1n
+
+let idd       = -1
+let out_pp    = -1
+let inp_pp    = -1
+meas tran idd    avg i(vsense) from=10u to=20u
+meas tran out_pp pp  v(out)    from=10u to=20u
+meas tran inp_pp pp  v(inp)    from=10u to=20u
+if idd < 0
+  echo "buffer_loop: no supply current"
+  quit 1
+end
+if out_pp < 0
+  echo "buffer_loop: no output swing"
+  quit 1
+end
+if inp_pp < 0
+  echo "buffer_loop: no input swing"
+  quit 1
+end
+
+let idd_ua = idd*1e6
+let gain   = out_pp/inp_pp
+echo "idd_ua = $&idd_ua"
+echo "closed_loop_gain = $&gain"
+
+* harmonics over ten whole periods
+linearize v(out)
+let swing  = v(out) - mean(v(out))
+let phase  = 2*pi*1e6*time
+let cosine = mean(swing*cos(phase))
+let sine   = mean(swing*sin(phase))
+let fund   = 2*sqrt(cosine*cosine + sine*sine)
+let spurs  = 0
+let order  = 2
+while order <= 7
+  let cosine = mean(swing*cos(order*phase))
+  let sine   = mean(swing*sin(order*phase))
+  let spurs  = spurs + 4*(cosine*cosine + sine*sine)
+  let order  = order + 1
+end
+
+let thd = db(sqrt(spurs)/fund)
+echo "thd_dbc = $&thd"
+.endc
+
+.end

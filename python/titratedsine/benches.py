@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# benches.py   trim and held command benches for signoff
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from .measure import MeasurementError, peak_change, startup_time, tone
+from .spice import EDGE, ROOT, TIMEOUT, Macro, SimulationError, retarget_header
+from .trim import ATRIM_TABLE, BANK_RATIO, production_trim
+
+TRIM_VDD      = 1.8
+TRIM_TEMP     = 27
+MEASURE_STOP  = 16e-6   # s, from .ic near the cycle
+HELD_ENABLE   = 2e-6    # s, EN rises here
+HELD_STOP     = 40e-6
+SETTLED       = 0.01    # largest change of OUT peak between the last two sets of periods
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+FAILURES = (BenchError, SimulationError, ValueError, OSError)
+
+
+def _setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def _number(name):
+    try:
+        return float(_setting(name))
+    except ValueError:
+        raise BenchError(f"{name} = {os.environ[name]!r} is not a number") from None
+
+
+class Journal:
+    """Lines about every run, kept in the run folder."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.path.write_text("")
+
+    def __call__(self, line):
+        with open(self.path, "a") as stream:
+            stream.write(line + "\n")
+
+
+# ==============================================================================
+# Trim
+# ==============================================================================
+
+def measured(macro, name, ftrim, atrim, stop=MEASURE_STOP):
+    waveform = macro.transient(name, ftrim, atrim, stop)
+    return tone(waveform.time, waveform["v(out)"])
+
+
+def trim_macro(macro, ratio=BANK_RATIO, table=ATRIM_TABLE, journal=None, tones=None):
+    """The production trim on the macro. tones, if given, collects each run's measurement by its codes."""
+    def measure(ftrim, atrim):
+        name = f"trim_f{ftrim:02d}_a{atrim}"
+        found = measured(macro, name, ftrim, atrim)
+        if tones is not None:
+            tones[ftrim, atrim] = found
+        if journal:
+            journal(f"FTRIM {ftrim:2d}  ATRIM {atrim}  {found.frequency / 1e6:.6f} MHz  {found.peak * 1e3:.2f} mV  "
+                    f"spread {found.spread_pct:.4f} %  THD {found.thd_dbc:.2f} dBc  {macro.seconds[name]:.1f} s")
+        return found.frequency, found.peak
+
+    result = production_trim(measure, ratio, table)
+    if journal:
+        journal(f"trimmed to FTRIM {result.ftrim}  ATRIM {result.atrim}")
+    return result
+
+
+def _macro(vdd, temp, root, timeout):
+    header = Path(_setting("SIGNOFF_HEADER")).read_text()
+    folder = Path(_setting("SIGNOFF_DIR"))
+    return Macro(folder, retarget_header(header, vdd, temp), [_setting("SIGNOFF_NETLIST")], root, timeout)
+
+
+def trim_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
+    macro = _macro(TRIM_VDD, TRIM_TEMP, root, timeout)
+    result = trim_macro(macro, ratio, journal=Journal(macro.folder / "trim_steps.log"))
+    return {"freq_mhz": result.frequency / 1e6, "ftrim_code": result.ftrim, "atrim_code": result.atrim}
+
+
+# ==============================================================================
+# Held codes at the point
+# ==============================================================================
+
+def held_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
+    macro = _macro(TRIM_VDD, TRIM_TEMP, root, timeout)
+    journal = Journal(macro.folder / "held_steps.log")
+    result = trim_macro(macro, ratio, journal=journal)
+
+    # start-up from hold
+    vdd, temp = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP")
+    point = _macro(vdd, temp, root, timeout)
+    waveform = point.transient("held", result.ftrim, result.atrim, HELD_STOP, enable_at=HELD_ENABLE)
+    time, out = waveform.time, waveform["v(out)"]
+    final = tone(time, out)
+    change = peak_change(time, out)
+    journal(f"held at {vdd:g} V, {temp:g} C: {final.frequency / 1e6:.6f} MHz  {final.peak * 1e3:.2f} mV  "
+            f"THD {final.thd_dbc:.2f} dBc  peak change {change * 100:.3f} %  {point.seconds['held']:.1f} s")
+
+    # A start-up still under way by the end would be timed against a low final amplitude.
+    if abs(change) > SETTLED:
+        raise MeasurementError(f"OUT peak still moves {change * 100:.2f} % between the last two sets of "
+                               f"periods at {HELD_STOP * 1e6:g} us")
+    startup = startup_time(time, out, HELD_ENABLE + EDGE / 2, final.level, final.peak)
+
+    return {"drift_pct": 100 * (final.frequency / result.frequency - 1), "amplitude_mv": final.peak * 1e3,
+            "thd_dbc": final.thd_dbc, "startup_us": startup * 1e6}
+
+
+# ==============================================================================
+# Command
+# ==============================================================================
+
+BENCHES = {"trim": trim_bench, "held": held_bench}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m titratedsine.benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--root", type=Path, default=ROOT, help="project holding spice/")
+    parser.add_argument("--ratio", type=float, default=BANK_RATIO, help="C(32)/dC of the frequency banks")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds before an ngspice run fails")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = BENCHES[arguments.bench](arguments.root, arguments.ratio, arguments.timeout)
+        odd = [name for name, value in figures.items() if not math.isfinite(value)]
+        if odd:
+            raise BenchError(f"{', '.join(odd)} is not a finite number")
+    except FAILURES as error:
+        print(f"titratedsine.benches {arguments.bench}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# trim.py   production trim codes and procedure
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+from .measure import closest
+
+TARGET_HZ        = 1.0e6
+TARGET_PEAK      = 0.250    # V, at OUT
+BANK_RATIO       = 101      # C(32)/dC of each frequency bank, design value
+FTRIM_MID        = 32
+FTRIM_CODES      = 64
+ATRIM_NOMINAL    = 4
+ATRIM_STEP       = 1.0775   # ratio of Ic between adjacent codes, design value
+ATRIM_TABLE      = tuple(ATRIM_STEP ** (code - ATRIM_NOMINAL) for code in range(8))
+
+
+class TrimRangeError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    ftrim: int
+    atrim: int
+    frequency: float
+    peak: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Result:
+    ftrim: int
+    atrim: int
+    frequency: float        # Hz, at both final codes
+    peak: float             # V, at both final codes
+    steps: tuple            # every run, in order
+
+
+def _round(value):
+    return math.floor(value + 0.5)
+
+
+# ==============================================================================
+# Frequency code
+# ==============================================================================
+
+def ftrim_exact(frequency, code=FTRIM_MID, ratio=BANK_RATIO, target=TARGET_HZ):
+    """Code that gives the target, from a frequency measured at code.
+
+    The period is linear in the code, T(k) = T(32) (1 + (k - 32)/ratio), so
+    seen from any code the ratio is ratio + code - 32.
+    """
+    if frequency <= 0 or target <= 0:
+        raise ValueError("frequencies must be positive")
+    return code + (ratio + code - FTRIM_MID) * (frequency / target - 1)
+
+
+def ftrim_code(f32, ratio=BANK_RATIO, target=TARGET_HZ):
+    exact = ftrim_exact(f32, FTRIM_MID, ratio, target)
+    code = _round(exact)
+    if not 0 <= code < FTRIM_CODES:
+        raise TrimRangeError(f"{f32 / 1e6:.5g} MHz at code {FTRIM_MID} asks for FTRIM {exact:.2f}, "
+                             f"outside 0 to {FTRIM_CODES - 1}: the frequency is outside the trim range")
+    return code
+
+
+def ftrim_retry(code, frequency, ratio=BANK_RATIO, target=TARGET_HZ):
+    """The code one step toward the target, or None within half a step or at the end of the range."""
+    if abs(ftrim_exact(frequency, code, ratio, target) - code) <= 0.5:
+        return None
+    other = code + 1 if frequency > target else code - 1
+    return other if 0 <= other < FTRIM_CODES else None
+
+
+# ==============================================================================
+# Amplitude code
+# ==============================================================================
+
+def atrim_code(peak, table=ATRIM_TABLE, nominal=ATRIM_NOMINAL, target=TARGET_PEAK):
+    """Code whose predicted peak lies closest to the target, from the peak at the nominal code.
+
+    The table is extended by one step beyond each end, so a target that lies
+    more than half a step outside the table picks a missing code.
+    """
+    if peak <= 0:
+        raise ValueError("the measured peak must be positive")
+    if len(table) < 2 or any(value <= 0 for value in table):
+        raise ValueError("the table needs two or more positive values")
+    extended = [2 * table[0] - table[1], *table, 2 * table[-1] - table[-2]]
+    predicted = [peak * value / table[nominal] for value in extended]
+    code = closest(predicted, target) - 1
+    if not 0 <= code < len(table):
+        raise TrimRangeError(f"{peak * 1e3:.4g} mV at ATRIM {nominal} has no code within half a step "
+                             f"of {target * 1e3:.4g} mV in 0 to {len(table) - 1}")
+    return code
+
+
+# ==============================================================================
+# Procedure
+# ==============================================================================
+
+def production_trim(measure, ratio=BANK_RATIO, table=ATRIM_TABLE, target=TARGET_HZ, target_peak=TARGET_PEAK,
+                    log=None):
+    """Frequency first, then amplitude.
+
+    measure(ftrim, atrim) runs the macro with both codes applied while disabled
+    and then released, and returns (frequency in Hz, peak in V).
+    """
+    steps = []
+
+    # A pair of codes already run is not simulated again.
+    def run(ftrim, atrim):
+        for step in steps:
+            if (step.ftrim, step.atrim) == (ftrim, atrim):
+                return step
+        frequency, peak = measure(ftrim, atrim)
+        steps.append(Step(ftrim, atrim, frequency, peak))
+        if log:
+            log(f"FTRIM {ftrim:2d}  ATRIM {atrim}  {frequency / 1e6:.6f} MHz  {peak * 1e3:.2f} mV")
+        return steps[-1]
+
+    # frequency
+    f32 = run(FTRIM_MID, ATRIM_NOMINAL).frequency
+    chosen = run(ftrim_code(f32, ratio, target), ATRIM_NOMINAL)
+    other = ftrim_retry(chosen.ftrim, chosen.frequency, ratio, target)
+    if other is not None:
+        tried = [chosen, run(other, ATRIM_NOMINAL)]
+        chosen = tried[closest([step.frequency for step in tried], target)]
+
+    # amplitude
+    atrim = atrim_code(chosen.peak, table, ATRIM_NOMINAL, target_peak)
+    final = chosen if atrim == ATRIM_NOMINAL else run(chosen.ftrim, atrim)
+    return Result(final.ftrim, final.atrim, final.frequency, final.peak, tuple(steps))

@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* conductor.spice   piecewise-linear negative conductor on V1
+* ------------------------------------------------------------------------------
+* RN1, Rc2 and Rc3 are drawn in int_pair's resistor array and reached on rn1,
+* rc2 and rc3, because they must match R2.
+
+.subckt conductor vdd vss vm v1 rn1 rc2 rc3 ib1 it1 ib2 it2 ib3 it3 vcn vcp
+
+* ==============================================================================
+* Sections
+* ==============================================================================
+
+* S1, linear over the whole swing
+xs1 vdd vss v1 rn1 rn1 v1 ib1 it1 vcn vcp ccii
+
+* S2, X sinking clipped at Ic below -E
+xs2 vdd vss v1 rc2 rc2 v1 ib2 it2 vcn vcp ccii
+
+* S3, X sourcing clipped at Ic above +E
+xs3 vdd vss v1 rc3 rc3 v1 ib3 it3 vcn vcp ccii_nx
+
+* ==============================================================================
+* Wire load estimates
+* ==============================================================================
+
+cwrn1 rn1 vss 15f
+cwrc2 rc2 vss 15f
+cwrc3 rc3 vss 15f
+
+.ends conductor
