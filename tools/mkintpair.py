@@ -21,7 +21,7 @@ R_UNITS = {"r1": 10, "r2": 10, "rn1": 22, "rc2": 28, "rc3": 28}
 
 # hold divider, VH = VM * 179/180
 DIV_TOP = (2, 5.3)              # W, L: about 1 kOhm
-DIV_BOTTOM = (1, 49.4, 11)      # W, L, count: about 179 kOhm
+DIV_BOTTOM = (2, 5.3, 179)      # W, L, count: the top unit repeated, so end resistance cancels in the ratio
 
 # wire load estimates, F
 WIRE = {"v1": 150e-15, "v2": 150e-15, "x1": 20e-15, "x2": 20e-15,

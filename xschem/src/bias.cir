@@ -37,7 +37,7 @@ XPU3C t_s3  vcp   pu3   vdd pfet_01v8_lvt W=2    L=0.5       ; cascode
 * midrail followers
 XPM   pm    pr    vdd   vdd pfet_01v8 W=4    L=2  mult=4 ; 10 uA, core follower class-A range with the resistor returns
 XPMC  i_vm  vcp   pm    vdd pfet_01v8_lvt W=8    L=0.5       ; cascode
-XPMT  pmt   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=4 ; 10 uA, core follower tail reference
+XPMT  pmt   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=6 ; 15 uA, each input side then carries the X sink plus the 5 uA hold divider
 XPMTC t_vm  vcp   pmt   vdd pfet_01v8_lvt W=8    L=0.5       ; cascode
 XPB   pb    pr    vdd   vdd pfet_01v8 W=4    L=2         ; 2.5 uA, buffer follower carries only the 2 uA gain network
 XPBC  i_vmb vcp   pb    vdd pfet_01v8_lvt W=2    L=0.5       ; cascode
