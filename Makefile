@@ -9,9 +9,11 @@ PYTHON   ?= python3
 SCH      := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists test signoff clean
+.PHONY: all schematics netlists spice main pytest signoff test clean
 
-all: netlists
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlists spice
 
 # ==============================================================================
 # Schematics and netlists
@@ -31,6 +33,34 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
+
+# ==============================================================================
+# SPICE above the leaves
+# ==============================================================================
+
+# int_pair is typed out by its generator and committed beside it.
+spice: spice/int_pair.spice
+
+spice/int_pair.spice: tools/mkintpair.py
+	$(PYTHON) tools/mkintpair.py
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+# whole oscillator at tt, 1.8 V, 27 C
+main: all
+	PYTHONPATH=python $(PYTHON) -m titratedsine.main
+
+pytest:
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole. The pending list is printed even when one fails.
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: all pytest signoff
 
 clean:
 	rm -rf build

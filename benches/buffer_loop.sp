@@ -4,32 +4,57 @@ buffer_loop: output buffer loop gain into 10 kOhm and 20 pF
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
-* Supplies and bias
+* Supplies
 * ==============================================================================
 
 vdd      vdd      0        {vdd}
 vsense   vdd      vddbuf   0
 
-iib      vdd      ib       10u
-rib      vdd      ib       10meg
+vvmid    vmidsrc  0        {vmid}
+rvmid    vmidsrc  vmid     10k
 
-* cascode gates of the midrail follower, from sources until the bias block lands
-vcn      vcn      0        0.95
-vcp      vcp      0        {vdd-0.95}
+ibias    0        ibias    {ibias}
+rbias    ibias    0        10meg
+cbias    ibias    0        1p
+
+* amplitude trim at code 4
+va2      a2src    0        {vdd}
+ra2      a2src    a2       1k
+va1      a1src    0        0
+ra1      a1src    a1       1k
+va0      a0src    0        0
+ra0      a0src    a0       1k
 
 * ==============================================================================
-* Midrail follower for the gain network
+* Bias and midrail followers
 * ==============================================================================
 
-vmidsrc  vmidsrc  0        {vmid}
-rmid     vmidsrc  vmidin   10k
+xbias vdd 0 ibias a2 a1 a0 vcn vcp i_int1 t_int1 i_int2 t_int2
++ i_s1 t_s1 i_s2 t_s2 i_s3 t_s3 i_vm t_vm i_vmb t_vmb i_buf bias
 
-iibvmb   vdd      ibvmb    2.5u
-ribvmb   vdd      ibvmb    10meg
-iitvmb   vdd      itvmb    2.5u
-ritvmb   vdd      itvmb    10meg
+xvm      vdd 0 vmid vm  vm  vdd i_vm  t_vm  vcn vcp ccii
+xvmb     vdd 0 vmid vmb vmb vdd i_vmb t_vmb vcn vcp ccii
 
-xvmb     vdd 0 vmidin vmb vmb vdd ibvmb itvmb vcn vcp ccii
+* integrator and conductor references
+* Each output sinks into a diode like the reference of its CCII+, so that its
+* cascode stays saturated and the shared mirror sees its working bias.
+xlint1   i_int1 i_int1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xltint1  t_int1 t_int1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlint2   i_int2 i_int2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xltint2  t_int2 t_int2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls1     i_s1   i_s1   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlts1    t_s1   t_s1   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls2     i_s2   i_s2   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlts2    t_s2   t_s2   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls3     i_s3   i_s3   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlts3    t_s3   t_s3   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire load estimates of the top level
+cwvm     vm       0        100f
+cwvmb    vmb      0        30f
+cwvcn    vcn      0        50f
+cwvcp    vcp      0        50f
+cwout    out      0        30f
 
 * ==============================================================================
 * Buffer with the state node, load and loop break
@@ -40,7 +65,7 @@ vstate   state    0        dc {vmid} sin({vmid} 0.1 1meg)
 rstate   state    inp      10k
 cstate   inp      0        5p
 
-xbuf     vddbuf 0 inp inn fb out vmb ib out_buffer
+xbuf     vddbuf 0 inp inn fb out vmb i_buf out_buffer
 
 * electrode driver input
 rload    out      vret     10k

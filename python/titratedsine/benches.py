@@ -134,7 +134,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--root", type=Path, default=ROOT, help="project holding spice/")
     parser.add_argument("--ratio", type=float, default=BANK_RATIO, help="C(32)/dC of the frequency banks")
-    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds before an ngspice run fails")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds before an ngspice run fails, none by default")
     arguments = parser.parse_args(argv)
     try:
         figures = BENCHES[arguments.bench](arguments.root, arguments.ratio, arguments.timeout)

@@ -39,7 +39,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=MEASURE_STOP, help="transient length, s")
     parser.add_argument("--folder", type=Path, help="run folder (default build/main)")
     parser.add_argument("--root", type=Path, default=ROOT, help="project holding spice/, signoff/ and build/xschem/")
-    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds before an ngspice run fails")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds before an ngspice run fails, none by default")
     arguments = parser.parse_args(argv)
 
     try:

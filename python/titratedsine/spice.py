@@ -14,7 +14,7 @@ from .waveform import read_wrdata
 ROOT        = Path(__file__).resolve().parents[2]
 DESIGN      = ("spice/int_pair.spice", "spice/conductor.spice", "spice/titratedsine.spice")
 STEP        = 5e-9      # s, also the largest time step
-TIMEOUT     = 300       # s, a run that takes longer fails
+TIMEOUT     = None      # runs are bounded by signoff's own time-out, not here
 EDGE        = 2e-9      # s, of EN and the trim inputs
 SOURCE_OHMS = 1e3       # of EN and the trim inputs
 FTRIM_BITS  = 6

@@ -54,7 +54,7 @@ XAP1  an1   atrim1 vdd  vdd pfet_01v8 W=0.84 L=0.15      ; twice the NMOS for a 
 XAN2  an2   atrim2 vss  vss nfet_01v8 W=0.42 L=0.15      ; static input, minimum size
 XAP2  an2   atrim2 vdd  vdd pfet_01v8 W=0.84 L=0.15      ; twice the NMOS for a mid threshold
 * Ic divider: diode of 30 - k units, the bits take units out
-XDF   pa    pa    vdd   vdd pfet_01v8 W=0.5  L=2  mult=23 ; 23 fixed units; Ic = 2.5 uA (23 + k)/(30 - k)/6 is near geometric, about 7.9 % a step
+XDF   pa    pa    vdd   vdd pfet_01v8 W=0.5  L=2  mult=23 ; 23 fixed units; Ic = 2.5 uA (23 + k)/(30 - k)/5.5 is near geometric, about 7.9 % a step
 XDU0  d0    pa    vdd   vdd pfet_01v8 W=0.5  L=2         ; bit 0 unit
 XDS0  pa    atrim0 d0   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 0 is low
 XDU1  d1    pa    vdd   vdd pfet_01v8 W=0.5  L=2  mult=2 ; bit 1 units
@@ -62,21 +62,21 @@ XDS1  pa    atrim1 d1   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 1 is low
 XDU2  d2    pa    vdd   vdd pfet_01v8 W=0.5  L=2  mult=4 ; bit 2 units
 XDS2  pa    atrim2 d2   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 2 is low
 * Ic to S2: 23 + k units at a sixth of the diode unit
-XCF2  c2    pa    vdd   vdd pfet_01v8 W=0.5  L=12 mult=23 ; six times longer than the diode unit, so each carries about a sixth
-XCU20 c20   pa    vdd   vdd pfet_01v8 W=0.5  L=12        ; bit 0 unit
+XCF2  c2    pa    vdd   vdd pfet_01v8 W=0.5  L=11 mult=23 ; 5.5 times longer than the diode unit, so each carries about a 5.5th
+XCU20 c20   pa    vdd   vdd pfet_01v8 W=0.5  L=11        ; bit 0 unit
 XCS20 c2    an0   c20   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 0 is high
-XCU21 c21   pa    vdd   vdd pfet_01v8 W=0.5  L=12 mult=2 ; bit 1 units
+XCU21 c21   pa    vdd   vdd pfet_01v8 W=0.5  L=11 mult=2 ; bit 1 units
 XCS21 c2    an1   c21   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 1 is high
-XCU22 c22   pa    vdd   vdd pfet_01v8 W=0.5  L=12 mult=4 ; bit 2 units
+XCU22 c22   pa    vdd   vdd pfet_01v8 W=0.5  L=11 mult=4 ; bit 2 units
 XCS22 c2    an2   c22   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 2 is high
 XCC2  i_s2  vcp   c2    vdd pfet_01v8_lvt W=2    L=0.5       ; cascode, holds the units at the diode's Vds
 * Ic to S3, as S2
-XCF3  c3    pa    vdd   vdd pfet_01v8 W=0.5  L=12 mult=23 ; as XCF2
-XCU30 c30   pa    vdd   vdd pfet_01v8 W=0.5  L=12        ; bit 0 unit
+XCF3  c3    pa    vdd   vdd pfet_01v8 W=0.5  L=11 mult=23 ; as XCF2
+XCU30 c30   pa    vdd   vdd pfet_01v8 W=0.5  L=11        ; bit 0 unit
 XCS30 c3    an0   c30   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 0 is high
-XCU31 c31   pa    vdd   vdd pfet_01v8 W=0.5  L=12 mult=2 ; bit 1 units
+XCU31 c31   pa    vdd   vdd pfet_01v8 W=0.5  L=11 mult=2 ; bit 1 units
 XCS31 c3    an1   c31   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 1 is high
-XCU32 c32   pa    vdd   vdd pfet_01v8 W=0.5  L=12 mult=4 ; bit 2 units
+XCU32 c32   pa    vdd   vdd pfet_01v8 W=0.5  L=11 mult=4 ; bit 2 units
 XCS32 c3    an2   c32   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 2 is high
 XCC3  i_s3  vcp   c3    vdd pfet_01v8_lvt W=2    L=0.5       ; cascode, as XCC2
 .ends

@@ -26,5 +26,6 @@ XM7C  z   vcp pz  vdd pfet_01v8_lvt W=8 L=0.5 ; cascode for Z output resistance
 XM8C  z   vcn sz  vss nfet_01v8 W=2 L=0.5    ; cascode for Z output resistance
 XM8   sz  ib  vss vss nfet_01v8 W=2 L=2      ; copy of M6
 * compensation
-XCC   vdd ng  cap_mim_m3_1 W=14 L=14         ; dominant pole at ng, because the X stage gain into R is only about 3
+XCC   vdd nz  cap_mim_m3_1 W=14 L=14         ; dominant pole at ng, because the X stage gain into R is only about 3
+XRZ   ng  nz  vss res_high_po W=1 L=20       ; about 7 kOhm, zero near the crossover lifts the midrail follower's 100 fF X pole
 .ends

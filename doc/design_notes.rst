@@ -1,0 +1,61 @@
+===============================
+titratedsine design failures
+===============================
+
+Each section below is a failure met while the first-cut schematic was built,
+with its cause and the fix that stands in the design.
+
+1. lvt input pair stopped the simulator
+=======================================
+
+An nfet_01v8_lvt input pair at L = 1 um with a narrow finger stopped ngspice
+with a fatal model-parameter error (pclm not positive) in the bin that the
+finger fell in. The CCII+ and the buffer pairs were widened to fingers of
+4 um and 5 um, whose bins hold a valid pclm, and the pair keeps its area for
+offset.
+
+2. CCII+ follower loops with Miller compensation
+================================================
+
+A Miller capacitor across the X driver did not hold the follower loops at
+45 degrees, because the X stage's own gain into the section resistors is only
+about 3. The dominant pole was moved to the gate node ng with a MIM capacitor
+to VDD. A 7 kOhm res_high_po in series with it adds a zero near the crossover,
+which keeps the core midrail follower, with its 100 fF X wire estimate, above
+45 degrees at every corner (ccii_loop).
+
+3. Binary amplitude trim
+========================
+
+A binary-weighted Ic mirror cannot give steps of at most 8 % over 25 % each
+way about code 4, since its steps are equal in current and not in ratio. Ic is
+now the output of a ratio divider, (23 + k)/(30 - k) units, whose steps are
+near geometric at about 7.8 %.
+
+4. Hold offset at -5.30 mV and drifting
+========================================
+
+The first hold divider used a top resistor unlike the units of its string,
+so the end resistance of the units did not cancel and the divider alone gave
+5.30 mV instead of 5.00 mV. The divider is now 180 identical units. The core
+midrail follower also carries the divider's 5 uA, so its tail current was
+raised to 15 uA to keep its input pair balanced. hold gives
+-5.55 mV (tt), -5.64 mV (slow) and -5.61 mV (fast) on the schematic.
+
+5. A/E of 2.92 with the first section resistors
+================================================
+
+RN1 and Rc were first set to the ratios of the plan (R/0.46 and R/0.36). The
+sections' current gains and the excess phase of the loop moved both slopes,
+and the first state ran at 2.92 times the breakpoint. RN1 and both Rc were
+then set from the slopes measured in place, to 26 units against 10 units of
+R, which gives A/E of 2.46 at tt in osc.
+
+6. A/E above its window at the fast corner
+==========================================
+
+osc at the fast corner gives A/E of 2.87 against an upper bound of 2.81, while
+tt gives 2.46 and slow 2.29. The untrimmed frequency there is 1.19 MHz, and
+the excess phase of the loop grows with frequency. The miss stands in
+signoff/pending with its figure until the slopes are trimmed at each corner
+or the row is shown to hold at the trimmed frequency.
