@@ -9,7 +9,7 @@ PYTHON   ?= python3
 SCH      := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists spice main pytest signoff test clean
+.PHONY: all schematics netlists spice main pytest signoff test plots clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -50,7 +50,7 @@ spice/int_pair.spice: tools/mkintpair.py
 
 # whole oscillator at tt, 1.8 V, 27 C
 main: all
-	PYTHONPATH=python $(PYTHON) -m titratedsine.main
+	PYTHONPATH=python $(PYTHON) -m titratedsine.main --trim
 
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
@@ -64,3 +64,7 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# Plots of the datasheet, from two runs at tt. Not part of the test command.
+plots: all
+	PYTHONPATH=python $(PYTHON) tools/plot_osc.py

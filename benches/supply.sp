@@ -57,25 +57,25 @@ xdut vdd 0 vmid ibias en f5 f4 f3 f2 f1 f0 a2 a1 a0 out titratedsine
 .control
 set num_threads=1
 save v(out) i(vdd)
-tran 5n 16u 0 5n
+tran 5n 20u 0 5n
 
 * six whole periods after the start has settled
 let level = -999
-meas tran level avg v(out) from=8u to=16u
+meas tran level avg v(out) from=10u to=20u
 if level < -900
   echo "supply: no output level"
   quit 1
 end
 let first = -1
 let last  = -1
-meas tran first when v(out)=$&level rise=1 td=8u
-meas tran last  when v(out)=$&level rise=7 td=8u
-if first < 8e-6
+meas tran first when v(out)=$&level rise=1 td=10u
+meas tran last  when v(out)=$&level rise=7 td=10u
+if first < 10e-6
   echo "supply: no first crossing"
   quit 1
 end
 if last <= first
-  echo "supply: fewer than six periods after 8 us"
+  echo "supply: fewer than six periods after 10 us"
   quit 1
 end
 

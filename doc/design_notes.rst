@@ -54,8 +54,10 @@ R, which gives A/E of 2.46 at tt in osc.
 6. A/E above its window at the fast corner
 ==========================================
 
-osc at the fast corner gives A/E of 2.87 against an upper bound of 2.81, while
-tt gives 2.46 and slow 2.29. The untrimmed frequency there is 1.19 MHz, and
-the excess phase of the loop grows with frequency. The miss stands in
-signoff/pending with its figure until the slopes are trimmed at each corner
-or the row is shown to hold at the trimmed frequency.
+osc first took growth and breakpoints at FTRIM 32, and the fast corner gave
+A/E of 2.87 against an upper bound of 2.81, while tt gave 2.46 and slow 2.29.
+The untrimmed frequency at fast is 1.19 MHz, and the loop's excess phase grows
+with frequency, so both slopes were lower than at the 1 MHz that the part runs
+at after trim. A run at FTRIM 63 (0.92 MHz) at fast gave 2.60. osc now takes
+these figures in a third run at the code that the period law picks from its
+first run, and gives A/E of 2.70 at fast, at FTRIM 51 and 1.006 MHz.
