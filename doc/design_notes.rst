@@ -61,3 +61,16 @@ with frequency, so both slopes were lower than at the 1 MHz that the part runs
 at after trim. A run at FTRIM 63 (0.92 MHz) at fast gave 2.60. osc now takes
 these figures in a third run at the code that the period law picks from its
 first run, and gives A/E of 2.70 at fast, at FTRIM 51 and 1.006 MHz.
+
+7. Output THD of -31 dBc at the fast corner
+===========================================
+
+held at the fast corner gave -31.4 dBc at 1.98 V and 70 C, mostly second
+harmonic, while V2 itself was at -45 dBc. The buffer's midrail follower
+carried 2.5 uA of class-A current against up to 2.7 uA of signal current in
+the gain network at res low, so it clipped and VMB swung 18.7 mV peak to peak
+with large harmonics, which the buffer passed to OUT with a gain of 1.5. Its X
+current was raised to 5 uA. Raising its tail current too cut its own loop's
+phase margin to 47 degrees at slow, so the tail stays at 2.5 uA. A 16 us run
+at the fast corner and the trimmed codes then gave -42.6 dBc of second and
+-44.3 dBc of third harmonic at OUT.
