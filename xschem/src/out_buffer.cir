@@ -21,7 +21,8 @@ XCC   nz   out            cap_mim_m3_1  W=18   L=18           ; Miller capacitor
 * gain network
 XRF1  out  f1   vss       res_high_po   W=1.41 L=110          ; Rf, one of three 25 kOhm units
 XRF2  f1   f2   vss       res_high_po   W=1.41 L=110          ; Rf, two of three
-XRF3  f2   fb   vss       res_high_po   W=1.41 L=110          ; Rf, three of three
+XRF3  f2   f3   vss       res_high_po   W=1.41 L=110          ; Rf, three of three
+XRF4  f3   fb   vss       res_high_po   W=1.41 L=8            ; about 1.8 kOhm more, so the gain is 2.5 at 1 MHz with the typical loop gain
 XRG1  fb   g1   vss       res_high_po   W=1.41 L=110          ; Rg, one of two, same unit as Rf so the ratio is 1.5
 XRG2  g1   vmb  vss       res_high_po   W=1.41 L=110          ; Rg, two of two
 .ends
