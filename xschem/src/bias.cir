@@ -39,9 +39,9 @@ XPM   pm    pr    vdd   vdd pfet_01v8 W=4    L=2  mult=4 ; 10 uA, core follower 
 XPMC  i_vm  vcp   pm    vdd pfet_01v8_lvt W=8    L=0.5       ; cascode
 XPMT  pmt   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=6 ; 15 uA, each input side then carries the X sink plus the 5 uA hold divider
 XPMTC t_vm  vcp   pmt   vdd pfet_01v8_lvt W=8    L=0.5       ; cascode
-XPB   pb    pr    vdd   vdd pfet_01v8 W=4    L=2         ; 2.5 uA, buffer follower carries only the 2 uA gain network
+XPB   pb    pr    vdd   vdd pfet_01v8 W=6    L=2         ; 3.75 uA, so the buffer follower with its long X driver stays fast enough for the buffer loop
 XPBC  i_vmb vcp   pb    vdd pfet_01v8_lvt W=2    L=0.5       ; cascode
-XPBT  pbt   pr    vdd   vdd pfet_01v8 W=4    L=2         ; 2.5 uA, buffer follower tail reference
+XPBT  pbt   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, buffer follower tail reference, sets its crossover with XPB
 XPBTC t_vmb vcp   pbt   vdd pfet_01v8_lvt W=2    L=0.5       ; cascode
 * output buffer
 XPO   po    pr    vdd   vdd pfet_01v8 W=4    L=2  mult=4 ; 10 uA reference of the output buffer
