@@ -2,7 +2,7 @@
 # Makefile   builds the titratedsine views from source
 # ------------------------------------------------------------------------------
 
-LEAVES   := ccii ccii_nx bias trim_switch out_buffer
+LEAVES   := ccii ccii_nx midrail bias trim_switch out_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 

@@ -210,7 +210,7 @@ cwrc3    x_s3     0        15f
 * ==============================================================================
 
 * core midrail, every resistor return and the hold divider
-xvm      vdd 0 vmid_vm x_vm xs_vm vdd i_vm t_vm vcn vcp ccii
+xvm      vdd 0 vmid_vm x_vm xs_vm i_vm t_vm vcn vcp midrail
 xvmr1    mid      x_vm 0   string_r
 xvmrn1   mid      x_vm 0   string_rn1
 xvmrc2   mid      x_vm 0   string_rc
@@ -220,7 +220,7 @@ cwvh     vh       0        20f
 cwvm     x_vm     0        100f
 
 * buffer midrail, Rg to the buffer's feedback node
-xvmb     vdd 0 vmid_vmb x_vmb xs_vmb vdd i_vmb t_vmb vcn vcp ccii
+xvmb     vdd 0 vmid_vmb x_vmb xs_vmb i_vmb t_vmb vcn vcp midrail
 xrg1     mid      g1   0   sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
 xrg2     g1       x_vmb 0  sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
 cwvmb    x_vmb    0        30f

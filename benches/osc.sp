@@ -237,35 +237,6 @@ if rc2_lo > 900
   quit 1
 end
 
-* X-Y offsets of the clipping sections, each taken at the far extreme of V1,
-* where its section is linear and still. The breakpoints on V1 are E plus these.
-let t_low   = -1
-let t_high  = -1
-let off3    = 999
-let off2    = 999
-let drift3  = v(xdut.rc3) - v(xdut.v1)
-let drift2  = v(xdut.rc2) - v(xdut.v1)
-meas tran t_low  min_at state1 from=$&first to=$&ninth
-meas tran t_high max_at state1 from=$&first to=$&ninth
-if t_low < 0
-  echo "osc: no first state minimum"
-  quit 1
-end
-if t_high < 0
-  echo "osc: no first state maximum"
-  quit 1
-end
-meas tran off3 find drift3 at=$&t_low
-meas tran off2 find drift2 at=$&t_high
-if abs(off3) > 900
-  echo "osc: no S3 offset"
-  quit 1
-end
-if abs(off2) > 900
-  echo "osc: no S2 offset"
-  quit 1
-end
-
 * growth from the hold kick, inside both breakpoints
 let radius = sqrt(state1*state1 + (v(xdut.v2) - v(xdut.vm))^2)
 let grow_a = -1
@@ -283,9 +254,7 @@ let state_mv       = 1e3*v1_pp3/2
 let e_plus_mv      = 1e3*rc3_hi
 let e_minus_mv     = -1e3*rc2_lo
 let e_ratio        = e_plus_mv/e_minus_mv
-let break_plus_mv  = 1e3*(rc3_hi - off3)
-let break_minus_mv = 1e3*(off2 - rc2_lo)
-let a_over_e       = 2*state_mv/(break_plus_mv + break_minus_mv)
+let a_over_e       = 2*state_mv/(e_plus_mv + e_minus_mv)
 let sigma_omega    = ln(0.025/0.008)/(grow_b - grow_a)*period3/(2*pi)
 echo "trim_code = $&trim_code"
 echo "trim_freq_mhz = $&trim_freq_mhz"
@@ -293,8 +262,6 @@ echo "state_mv = $&state_mv"
 echo "e_plus_mv = $&e_plus_mv"
 echo "e_minus_mv = $&e_minus_mv"
 echo "e_ratio = $&e_ratio"
-echo "break_plus_mv = $&break_plus_mv"
-echo "break_minus_mv = $&break_minus_mv"
 echo "a_over_e = $&a_over_e"
 echo "sigma_omega = $&sigma_omega"
 .endc

@@ -22,7 +22,9 @@ A Miller capacitor across the X driver did not hold the follower loops at
 about 3. The dominant pole was moved to the gate node ng with a MIM capacitor
 to VDD. A 7 kOhm res_high_po in series with it adds a zero near the crossover,
 which keeps the core midrail follower, with its 100 fF X wire estimate, above
-45 degrees at every corner (ccii_loop).
+45 degrees at every corner (ccii_loop). The capacitor is now 17 um square in
+the ccii leaf, with the larger gates of section 8, and 14 um square in the
+midrail leaf.
 
 3. Binary amplitude trim
 ========================
@@ -49,7 +51,9 @@ RN1 and Rc were first set to the ratios of the plan (R/0.46 and R/0.36). The
 sections' current gains and the excess phase of the loop moved both slopes,
 and the first state ran at 2.92 times the breakpoint. RN1 and both Rc were
 then set from the slopes measured in place, to 26 units against 10 units of
-R, which gives A/E of 2.46 at tt in osc.
+R, which gave A/E of 2.46 at tt in osc. With the matched mirrors of section 8
+and the integrator current of section 12, RN1 went to 30 units and back to 26,
+each time set from sigma/omega and A/E in osc.
 
 6. A/E above its window at the fast corner
 ==========================================
@@ -74,3 +78,62 @@ current was raised to 5 uA. Raising its tail current too cut its own loop's
 phase margin to 47 degrees at slow, so the tail stays at 2.5 uA. A 16 us run
 at the fast corner and the trimmed codes then gave -42.6 dBc of second and
 -44.3 dBc of third harmonic at OUT.
+
+8. Amplitude spread under mismatch
+==================================
+
+With the kit's mismatch on, the trim bench at tt found 4 of 10 fixed-seed
+samples with an amplitude at ATRIM 4 between 91 and 180 mV, outside the ATRIM
+range, and every sample lay below nominal. Runs with one device group's
+mismatch removed at a time (by a huge mult on that group, which in these
+models scales only the mismatch term, used for diagnosis and never in the
+design) showed the cause. The X driver and Z copy of the S3 leaf, ccii_nx,
+were W=1 L=0.5 NMOS in weak inversion, so the S3 current gain moved by about
+20 %. A weak S3 loses inner negative conductance and shrinks the cycle, and a
+strong one drove the loop into a rail, which is why no sample lay above
+nominal. The V1 equilibrium offset moved the amplitude by only a few percent.
+The S3 driver and copy are now W=1 L=16, with a W=4 L=4 diode, a wider input
+pair and long reference and X source devices, and the ccii X driver and Z copy
+are W=24 L=3 with W=6 L=6 sinks. The 10 samples at FTRIM 32 and ATRIM 4 then
+lay between 0.86 and 1.14 times the nominal amplitude.
+
+9. Slow midrail followers
+=========================
+
+The larger X driver gates of section 8 slowed every ccii follower, including
+the two midrail followers, whose Z output is unused. VM then swung 11 mV peak
+to peak with sharp steps at the section breakpoints, and the buffer gain rose
+to 2.62 at tt and 2.81 at fast, because VMB no longer held at 1 MHz. The
+midrail followers are now their own leaf, midrail, with the short X driver of
+the first ccii and no Z copy. VM swings 3.6 mV peak to peak and the buffer
+gain is 2.50 at every corner.
+
+10. Trim range at the slow corner
+=================================
+
+The slower integrators raised the X resistance seen in series with R1 and R2,
+and the frequency at FTRIM 32 fell from 0.909 to 0.870 MHz at tt. The slow
+corner then needed code 0 and reached only 0.989 MHz. The resistor unit was
+shortened from L = 9.6 um to 9.1 um, which moves every frequency up by about
+5 % and keeps every conductance ratio.
+
+11. A/E with section offsets
+============================
+
+osc first added each clipping section's X-Y offset, read at the far extreme of
+V1, to its clip level. With the long S3 driver of section 8 that offset grows
+to 5 to 8 mV at the sinking extreme, where the section carries about twice Ic,
+so it no longer stands for the offset at the breakpoint, where the section
+carries Ic the other way. osc now divides by the clip levels across Rc2 and
+Rc3 alone, which is E = Ic Rc as the conductor is designed.
+
+12. Outside start latched at the fast corner
+============================================
+
+After the changes of sections 8 and 10, the outside start of osc at the fast
+corner ran integrator 2's X current past its 5 uA class-A range on the first
+swing, and the loop latched with V1 near VDD and V2 near VSS. The X sink and
+Z copy of both integrators now carry 7.5 uA. Their tails stay at 10 uA,
+because a 15 uA tail cut the integrator loops to 31 degrees at slow. The
+unequal densities of the X driver and the load mirror cost about 1.2 mV of
+X-Y offset, and limit_cycle at fast is 0.61 %.

@@ -10,9 +10,9 @@
 * ==============================================================================
 
 * core midrail, returns every resistor and the hold divider
-xvm  VDD VSS VMID vm  vm  VDD i_vm  t_vm  vcn vcp ccii
+xvm  VDD VSS VMID vm  vm  i_vm  t_vm  vcn vcp midrail
 * buffer midrail, keeps the gain network's signal current off the core
-xvmb VDD VSS VMID vmb vmb VDD i_vmb t_vmb vcn vcp ccii
+xvmb VDD VSS VMID vmb vmb i_vmb t_vmb vcn vcp midrail
 
 * ==============================================================================
 * Bias

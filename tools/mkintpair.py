@@ -15,10 +15,10 @@ UNIT_W, UNIT_L = 4.8, 4.8       # about 49 fF a unit
 FIXED_UNITS = 62                # C(0)/dC near 69 with the node's own capacitance
 BITS = 6
 
-# resistor array, units of W=1 L=9.6 (about 3.5 kOhm), f(32) near 0.87 MHz at tt
+# resistor array, units of W=1 L=9.1 (about 3.3 kOhm), f(32) near 0.91 MHz at tt, so slow still reaches 1 MHz
 # RN1 and Rc are set from the in-place slopes, so they carry the sections' gain and the loop's excess phase.
-RES_W, RES_L = 1, 9.6
-R_UNITS = {"r1": 10, "r2": 10, "rn1": 30, "rc2": 26, "rc3": 26}
+RES_W, RES_L = 1, 9.1
+R_UNITS = {"r1": 10, "r2": 10, "rn1": 26, "rc2": 26, "rc3": 26}
 
 # hold divider, VH = VM * 179/180
 DIV_TOP = (2, 5.3)              # W, L: about 1 kOhm
@@ -81,7 +81,7 @@ def netlist():
     ]
     out += series("r1", "x1", "vm", R_UNITS["r1"], RES_W, RES_L, "R1 sets the first time constant")
     out += series("r2", "v1", "x2", R_UNITS["r2"], RES_W, RES_L, "R2 equal to R1, loads V1 with G0")
-    out += series("rn1", "rn1", "vm", R_UNITS["rn1"], RES_W, RES_L, "RN1 of section S1, 0.333 G0 drawn, set from A/E in place")
+    out += series("rn1", "rn1", "vm", R_UNITS["rn1"], RES_W, RES_L, "RN1 of section S1, 0.385 G0 drawn, set from sigma/omega and A/E in place")
     out += series("rc2", "rc2", "vm", R_UNITS["rc2"], RES_W, RES_L, "Rc of section S2, 0.385 G0 drawn for -0.36 G0 in place")
     out += series("rc3", "rc3", "vm", R_UNITS["rc3"], RES_W, RES_L, "Rc of section S3, as S2")
     out += [

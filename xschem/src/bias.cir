@@ -16,12 +16,12 @@ XPVN  pvn   pr    vdd   vdd pfet_01v8 W=4    L=2         ; 2.5 uA into the vcn d
 XPRC  pr    vcp   prc   vdd pfet_01v8_lvt W=8    L=0.5       ; cascode, same Vds on the reference as on every output
 XPR   prc   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=4 ; four 2.5 uA units
 * integrator 1
-XPI1  pi1   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, X and Z class-A current
+XPI1  pi1   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=3 ; 7.5 uA, X and Z class-A current above the first swing of a start outside the cycle
 XPI1C i_int1 vcp  pi1   vdd pfet_01v8_lvt W=4    L=0.5       ; cascode
-XPT1  pt1   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, half of the 10 uA tail
+XPT1  pt1   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, half of the 10 uA tail, lower than the X current so the loop keeps its margin at slow
 XPT1C t_int1 vcp  pt1   vdd pfet_01v8_lvt W=4    L=0.5       ; cascode
 * integrator 2
-XPI2  pi2   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, as integrator 1
+XPI2  pi2   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=3 ; 7.5 uA, as integrator 1
 XPI2C i_int2 vcp  pi2   vdd pfet_01v8_lvt W=4    L=0.5       ; cascode
 XPT2  pt2   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, as integrator 1
 XPT2C t_int2 vcp  pt2   vdd pfet_01v8_lvt W=4    L=0.5       ; cascode
@@ -39,10 +39,10 @@ XPM   pm    pr    vdd   vdd pfet_01v8 W=4    L=2  mult=4 ; 10 uA, core follower 
 XPMC  i_vm  vcp   pm    vdd pfet_01v8_lvt W=8    L=0.5       ; cascode
 XPMT  pmt   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=6 ; 15 uA, each input side then carries the X sink plus the 5 uA hold divider
 XPMTC t_vm  vcp   pmt   vdd pfet_01v8_lvt W=8    L=0.5       ; cascode
-XPB   pb    pr    vdd   vdd pfet_01v8 W=6    L=2         ; 3.75 uA, class-A range above the 2.7 uA peak of the gain network, and fast enough for the buffer loop
+XPB   pb    pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, class-A range twice the 2.7 uA peak of the gain network at res low
 XPBC  i_vmb vcp   pb    vdd pfet_01v8_lvt W=4    L=0.5       ; cascode
-XPBT  pbt   pr    vdd   vdd pfet_01v8 W=4    L=2  mult=2 ; 5 uA, buffer follower tail reference, sets its crossover with XPB
-XPBTC t_vmb vcp   pbt   vdd pfet_01v8_lvt W=4    L=0.5       ; cascode
+XPBT  pbt   pr    vdd   vdd pfet_01v8 W=4    L=2         ; 2.5 uA, buffer follower tail reference, kept low so its loop keeps its margin
+XPBTC t_vmb vcp   pbt   vdd pfet_01v8_lvt W=2    L=0.5       ; cascode
 * output buffer
 XPO   po    pr    vdd   vdd pfet_01v8 W=4    L=2  mult=4 ; 10 uA reference of the output buffer
 XPOC  i_buf vcp   po    vdd pfet_01v8_lvt W=8    L=0.5       ; cascode
