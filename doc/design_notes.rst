@@ -137,3 +137,13 @@ Z copy of both integrators now carry 7.5 uA. Their tails stay at 10 uA,
 because a 15 uA tail cut the integrator loops to 31 degrees at slow. The
 unequal densities of the X driver and the load mirror cost about 1.2 mV of
 X-Y offset, and limit_cycle at fast is 0.61 %.
+
+13. Frequency moved by the amplitude code
+=========================================
+
+At the fast corner the trim found FTRIM 53 at 1.0078 MHz, then ATRIM 5 for the
+amplitude, which moved the frequency to 1.0104 MHz, outside the 1 % window.
+The amplitude code changes the clipping depth of S2 and S3 and with it the
+loop's excess phase. The trim now verifies the frequency again at the final
+ATRIM and moves FTRIM one code toward the target where it lies more than half
+a step away.

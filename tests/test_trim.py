@@ -162,6 +162,19 @@ def test_amplitude_after_frequency():
     assert result.peak == pytest.approx(0.22 * 1.0775 ** 2)
 
 
+def test_frequency_verified_again_after_amplitude():
+    # ATRIM 5 pulls this part 0.25 % fast, past half a step at code 53.
+    def measure(ftrim, atrim):
+        frequency = {32: 1.2029e6, 52: 1.0157e6, 53: 1.0078e6, 54: 1.0001e6}[ftrim]
+        return frequency * (1.0025 if atrim == 5 else 1), 0.2357 * ATRIM_TABLE[atrim]
+
+    result = production_trim(measure, RATIO)
+    assert result.atrim == 5
+    assert result.ftrim == 54
+    assert result.frequency == pytest.approx(1.0001e6 * 1.0025)
+    assert [(step.ftrim, step.atrim) for step in result.steps][-2:] == [(53, 5), (54, 5)]
+
+
 def test_trim_out_of_range_stops_after_one_run():
     measure, runs = part(0.6e6, 0.25)
     with pytest.raises(TrimRangeError):

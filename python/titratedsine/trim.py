@@ -132,4 +132,11 @@ def production_trim(measure, ratio=BANK_RATIO, table=ATRIM_TABLE, target=TARGET_
     # amplitude
     atrim = atrim_code(chosen.peak, table, ATRIM_NOMINAL, target_peak)
     final = chosen if atrim == ATRIM_NOMINAL else run(chosen.ftrim, atrim)
+
+    # The amplitude code moves the loop's excess phase, and with it the
+    # frequency, so the frequency is verified again at the final ATRIM.
+    other = ftrim_retry(final.ftrim, final.frequency, ratio, target)
+    if other is not None:
+        tried = [final, run(other, final.atrim)]
+        final = tried[closest([step.frequency for step in tried], target)]
     return Result(final.ftrim, final.atrim, final.frequency, final.peak, tuple(steps))

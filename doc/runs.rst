@@ -1,0 +1,64 @@
+=================================
+titratedsine runs outside CI
+=================================
+
+1. Transient time
+=================
+
+One 40 us transient of the whole macro at tt, from .ic near the cycle with
+the 5 ns step of the measuring decks, was timed on the design before the
+matched mirrors and the midrail leaf (design failures 8 and 9) with
+``PYTHONPATH=python python3 -m titratedsine.main --stop 40e-6``. It took 93 s
+of wall time on one thread, with three other ngspice runs on the 8-core
+machine, for 8016 time points. A 10 us run of the same deck took 36 s with
+and without KLU. The plan allows 60 s for such a run, so the transient is
+about 1.5 times over its budget. The measuring runs of the trim are 16 us
+long for that reason. On the present design, with up to 22 runs sharing the
+machine, each 16 us run of the trim took 60 to 130 s. The whole CI time is
+recorded in section 3.
+
+2. Crossings
+============
+
+Each block's shortest bench was run once on the schematic at the crossings
+that the specification's ranges allow, outside CI, on the design as it
+stands. The fast and hot crossing at low supply was run with ``signoff sim
+signoff/titratedsine.toml BENCH --corner fast --at vdd=1.62``. The passives
+against the transistors were run from the decks that signoff wrote, with the
+resistor and capacitor corners swapped, by ngspice directly. ff with res and
+cap high used the fast decks at 70 C (1.62 V for hold, ccii_loop and
+buffer_loop, 1.98 V for osc). ss with res and cap low used the slow decks at
+1.62 V and 0 C. The table below gives the figures.
+
++-------------+-----------------------+------------------+--------------------+--------------------+
+| Bench       | Figure                | ff, 1.62 V, 70 C | ff, res and cap    | ss, res and cap    |
+|             |                       |                  | high               | low                |
++=============+=======================+==================+====================+====================+
+| hold        | offset_mv             | -5.84            | -5.45              | -5.96              |
++-------------+-----------------------+------------------+--------------------+--------------------+
+| ccii_loop   | phase_margin_deg      | 61.3             | 53.1               | 55.7               |
++-------------+-----------------------+------------------+--------------------+--------------------+
+| buffer_loop | phase_margin_deg      | 73.5             | 70.4               | 68.6               |
++-------------+-----------------------+------------------+--------------------+--------------------+
+| osc         | period_spread_pct     | 0.0012           | 0.0021             | 0.0012             |
++-------------+-----------------------+------------------+--------------------+--------------------+
+| osc         | cycle_spread_pct      | 0.52             | 0.75               | 0.0008             |
++-------------+-----------------------+------------------+--------------------+--------------------+
+| osc         | freq_mhz at FTRIM 32  | 1.179            | 0.693              | 1.219              |
++-------------+-----------------------+------------------+--------------------+--------------------+
+| osc         | sigma_omega           | 0.084            | 0.066              | 0.091              |
++-------------+-----------------------+------------------+--------------------+--------------------+
+| osc         | a_over_e              | 3.14             | 2.86               | 2.40               |
++-------------+-----------------------+------------------+--------------------+--------------------+
+
+Every locked row held at every crossing. The hold offset at ss with res and
+cap low lies 0.04 mV inside its limit, which leaves no room for the layout.
+The project rows sigma_omega and a_over_e miss at the ff crossings as they do
+at the fast corner, and stand in signoff/pending. ff with res and cap high
+runs at 0.693 MHz at FTRIM 32, so the period law asks for code 1 there, at the
+low end of the trim range.
+
+3. CI time
+==========
+
+.ci/run prints the wall time of the test command on its last line.
