@@ -61,4 +61,9 @@ low end of the trim range.
 3. CI time
 ==========
 
-.ci/run prints the wall time of the test command on its last line.
+.ci/run prints the wall time of the test command on its last line. On a
+clean clone with an empty HOME, on the 8-core machine, the test command
+(netlists, pytest and ``signoff run`` with its 17 rows, mismatch samples and
+the planted fault) took 999 s, of which the spec group took 986 s. The whole
+of .ci/run, with the apt and pip installs, took 16 min 55 s and ended with
+SIGNOFF OPEN.

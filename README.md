@@ -58,12 +58,13 @@ drawn yet, so no figure comes from an extracted netlist or from the model.
 Each figure names its bench. The osc, hold, supply, buffer_loop and ccii_loop
 figures come from `signoff sim signoff/titratedsine.toml BENCH --corner C`,
 and the trim and held figures from the same command, of the product's Python
-trim. The frequency after trim is at 1.8 V and 27 C, at the corner's process.
+trim. The CI run of `signoff run signoff/titratedsine.toml` on the same
+design gave the same worst-case figures. The frequency after trim is at 1.8 V and 27 C, at the corner's process.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | freq_trimmed (MHz) | 0.99 to 1.01 | 1.0012 | 1.0009 | 1.0026 | trim |
-| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9910 to 1.0069 | | | trim |
+| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9955 to 1.0032 | | | trim |
 | freq_drift, worst of four points (%) | -6 to 6 | -1.94 | -2.18 | -2.17 | held |
 | amplitude (mV) | 200 to 300 | 239.2 | 242.0 | 297.0 | held |
 | thd (dBc) | at most -30 | -37.8 | -37.3 | -36.5 | held |
