@@ -38,15 +38,15 @@ xvmb     vdd 0 vmid vmb vmb i_vmb t_vmb vcn vcp midrail
 * integrator and conductor references
 * Each output sinks into a diode like the reference of its CCII+, so that its
 * cascode stays saturated and the shared mirror sees its working bias.
-xlint1   i_int1 i_int1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlint1   i_int1 i_int1 0 0 sky130_fd_pr__nfet_01v8 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xltint1  t_int1 t_int1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlint2   i_int2 i_int2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlint2   i_int2 i_int2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xltint2  t_int2 t_int2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls1     i_s1   i_s1   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls1     i_s1   i_s1   0 0 sky130_fd_pr__nfet_01v8 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlts1    t_s1   t_s1   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls2     i_s2   i_s2   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls2     i_s2   i_s2   0 0 sky130_fd_pr__nfet_01v8 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlts2    t_s2   t_s2   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls3     i_s3   i_s3   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls3     i_s3   i_s3   0 0 sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlts3    t_s3   t_s3   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire load estimates of the top level

@@ -41,8 +41,9 @@ The first hold divider used a top resistor unlike the units of its string,
 so the end resistance of the units did not cancel and the divider alone gave
 5.30 mV instead of 5.00 mV. The divider is now 180 identical units. The core
 midrail follower also carries the divider's 5 uA, so its tail current was
-raised to 15 uA to keep its input pair balanced. hold gives
--5.55 mV (tt), -5.64 mV (slow) and -5.61 mV (fast) on the schematic.
+raised to 15 uA to keep its input pair balanced. hold then gave
+-5.55 mV (tt), -5.64 mV (slow) and -5.61 mV (fast) on the schematic, before
+the later changes of sections 8 to 12.
 
 5. A/E of 2.92 with the first section resistors
 ================================================
@@ -96,6 +97,13 @@ The S3 driver and copy are now W=1 L=16, with a W=4 L=4 diode, a wider input
 pair and long reference and X source devices, and the ccii X driver and Z copy
 are W=24 L=3 with W=6 L=6 sinks. The 10 samples at FTRIM 32 and ATRIM 4 then
 lay between 0.86 and 1.14 times the nominal amplitude.
+
+One step on the way used X drivers of W=32 L=4, whose 1.4 pF of gate load
+made the whole macro oscillate near 7 MHz on VM and the section X nodes and
+then latch, while ccii_loop still showed 49 degrees. ccii_loop returns every
+section and integrator resistor to an ideal midrail, so it cannot see two
+followers interacting through VM. Only osc showed the fault, and the gap
+stands in signoff/pending.
 
 9. Slow midrail followers
 =========================

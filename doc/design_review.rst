@@ -66,6 +66,10 @@ The following table gives the findings and their coverage.
 |    | 90 s.                       |                        |                                |                                             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 
+The project rows sigma_omega and a_over_e miss at the fast corner (0.063
+and 3.20 in osc on the schematic) and stand in signoff/pending, so findings 1,
+2 and 10 are covered there but not met.
+
 2. Second review
 ================
 

@@ -61,7 +61,7 @@ XDU1  d1    pa    vdd   vdd pfet_01v8 W=0.5  L=2  mult=2 ; bit 1 units
 XDS1  pa    atrim1 d1   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 1 is low
 XDU2  d2    pa    vdd   vdd pfet_01v8 W=0.5  L=2  mult=4 ; bit 2 units
 XDS2  pa    atrim2 d2   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 2 is low
-* Ic to S2: 23 + k units at a sixth of the diode unit
+* Ic to S2: 23 + k units at a 5.5th of the diode unit
 XCF2  c2    pa    vdd   vdd pfet_01v8 W=0.5  L=11 mult=23 ; 5.5 times longer than the diode unit, so each carries about a 5.5th
 XCU20 c20   pa    vdd   vdd pfet_01v8 W=0.5  L=11        ; bit 0 unit
 XCS20 c2    an0   c20   vdd pfet_01v8 W=0.42 L=0.15      ; on while bit 0 is high
