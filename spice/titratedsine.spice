@@ -25,8 +25,9 @@ xbias VDD VSS IBIAS ATRIM2 ATRIM1 ATRIM0 vcn vcp i_int1 t_int1 i_int2 t_int2
 * Core
 * ==============================================================================
 
+* each integrator's X sense joins its X here
 xint VDD VSS vm v1 v2 EN FTRIM5 FTRIM4 FTRIM3 FTRIM2 FTRIM1 FTRIM0
-+ i_int1 t_int1 i_int2 t_int2 vcn vcp rn1 rc2 rc3 int_pair
++ i_int1 t_int1 i_int2 t_int2 vcn vcp rn1 rc2 rc3 x1 x1 x2 x2 int_pair
 
 xcond VDD VSS vm v1 rn1 rc2 rc3 i_s1 t_s1 i_s2 t_s2 i_s3 t_s3 vcn vcp conductor
 
@@ -46,5 +47,11 @@ cwvmb  vmb  VSS 30f
 cwvcn  vcn  VSS 50f
 cwvcp  vcp  VSS 50f
 cwout  OUT  VSS 30f
+
+* int_pair nets, until its layout is extracted
+cwv1   v1   VSS 150f
+cwv2   v2   VSS 150f
+cwx1   x1   VSS 20f
+cwx2   x2   VSS 20f
 
 .ends titratedsine

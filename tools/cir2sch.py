@@ -24,7 +24,7 @@ PINS = {
 KIND = {
     "nfet_01v8": "nmos", "nfet_01v8_lvt": "nmos",
     "pfet_01v8": "pmos", "pfet_01v8_lvt": "pmos", "pfet_01v8_hvt": "pmos",
-    "res_high_po": "res", "cap_mim_m3_1": "cap",
+    "res_high_po": "res", "res_high_po_1p41": "res", "cap_mim_m3_1": "cap",
 }
 
 MOS_AREAS = (

@@ -27,5 +27,5 @@ XM8C  z   vcn sz  vss nfet_01v8 W=2 L=0.5    ; cascode for Z output resistance
 XM8   sz  ib  vss vss nfet_01v8 W=6 L=6      ; copy of M6
 * compensation
 XCC   vdd nz  cap_mim_m3_1 W=17 L=17         ; with the M5 and M7 gates sets the dominant pole at ng, as the X stage gain into R is only about 3
-XRZ   ng  nz  vss res_high_po W=1 L=20       ; about 7 kOhm, zero near the crossover lifts the pole of the X wire load
+XRZ   ng  nz  vss res_high_po_1p41 L=28.6    ; about 6.9 kOhm, zero near the crossover lifts the pole of the X wire load
 .ends

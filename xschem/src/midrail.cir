@@ -22,5 +22,5 @@ XM6C  x   vcn sx  vss nfet_01v8 W=2 L=0.5    ; cascode of the X sink
 XM6   sx  ib  vss vss nfet_01v8 W=2 L=2      ; X sink, the class-A range
 * compensation
 XCC   vdd nz  cap_mim_m3_1 W=14 L=14         ; dominant pole at ng
-XRZ   ng  nz  vss res_high_po W=1 L=20       ; about 7 kOhm, zero near the crossover lifts the pole of the X wire load
+XRZ   ng  nz  vss res_high_po_1p41 L=28.6    ; about 6.9 kOhm, zero near the crossover lifts the pole of the X wire load
 .ends
