@@ -2,28 +2,21 @@
 # Makefile   builds the titratedsine views from source
 # ------------------------------------------------------------------------------
 
-LEAVES   := ccii ccii_nx midrail bias trim_switch out_buffer
+LEAVES   := ccii ccii_nx midrail midrail_buffer bias trim_switch out_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-SCH      := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists spice main pytest signoff test plots clean
+.PHONY: all netlists spice layout layout_png main pytest signoff test plots clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists spice
+all: netlists spice layout
 
 # ==============================================================================
 # Schematics and netlists
 # ==============================================================================
-
-# Schematics are generated from their device lists and committed.
-schematics: $(SCH)
-
-xschem/%.sch: xschem/src/%.cir tools/cir2sch.py
-	$(PYTHON) tools/cir2sch.py $<
 
 netlists: $(NETLISTS)
 
@@ -43,6 +36,32 @@ spice: spice/int_pair.spice
 
 spice/int_pair.spice: tools/mkintpair.py
 	$(PYTHON) tools/mkintpair.py
+
+# ==============================================================================
+# Layout
+# ==============================================================================
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/int_pair.gds build/layout/int_pair_lvs.spice
+
+# The generated device cells are written beside the drawing, so start clean.
+build/layout/int_pair.gds: layout/int_pair.tcl
+	rm -rf build/layout/*.mag build/layout/int_pair.gds
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_pair.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
+# LVS schematic: int_pair with the leaf subcircuits it instantiates
+build/layout/int_pair_lvs.spice: spice/int_pair.spice build/xschem/ccii.spice build/xschem/trim_switch.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+layout_png: doc/int_pair_layout.png
+
+doc/int_pair_layout.png: build/layout/int_pair.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@
 
 # ==============================================================================
 # Runs

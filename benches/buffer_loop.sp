@@ -33,7 +33,7 @@ xbias vdd 0 ibias a2 a1 a0 vcn vcp i_int1 t_int1 i_int2 t_int2
 + i_s1 t_s1 i_s2 t_s2 i_s3 t_s3 i_vm t_vm i_vmb t_vmb i_buf bias
 
 xvm      vdd 0 vmid vm  vm  i_vm  t_vm  vcn vcp midrail
-xvmb     vdd 0 vmid vmb vmb i_vmb t_vmb vcn vcp midrail
+xvmb     vdd 0 vmid vmb vmb i_vmb t_vmb vcn vcp midrail_buffer
 
 * integrator and conductor references
 * Each output sinks into a diode like the reference of its CCII+, so that its

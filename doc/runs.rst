@@ -67,3 +67,36 @@ clean clone with an empty HOME, on the 8-core machine, the test command
 the planted fault) took 999 s, of which the spec group took 986 s. The whole
 of .ci/run, with the apt and pip installs, took 16 min 55 s and ended with
 SIGNOFF OPEN.
+
+4. Schematic netlist comparison
+===============================
+
+The six leaves (ccii, ccii_nx, midrail, bias, trim_switch and out_buffer)
+are drawn in xschem with wires. Each replaced a schematic that had been
+placed from a device list with a net label on every pin. The netlist of each
+drawn leaf from ``make netlists``, run on an empty build/xschem, was compared
+once with the netlist of the schematic it replaced, device by device. The
+comparison checked the subcircuit line with its port order, the device count,
+and for each device the model, every size parameter (W, L, nf, mult and the
+junction-area expressions, L of the resistors, W, L and MF of the capacitors)
+and the net on each pin. The two ends of a resistor or capacitor were allowed
+to swap, but none had swapped. The table below gives the result.
+
++-------------+---------+-------------+
+| Leaf        | Devices | Differences |
++=============+=========+=============+
+| ccii        | 19      | 0           |
++-------------+---------+-------------+
+| ccii_nx     | 24      | 0           |
++-------------+---------+-------------+
+| midrail     | 15      | 0           |
++-------------+---------+-------------+
+| bias        | 65      | 0           |
++-------------+---------+-------------+
+| trim_switch | 1       | 0           |
++-------------+---------+-------------+
+| out_buffer  | 16      | 0           |
++-------------+---------+-------------+
+
+On the drawn leaves, ``signoff sim signoff/titratedsine.toml hold --corner
+tt``, which uses all six, gave an offset_mv of -5.62.

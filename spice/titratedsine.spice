@@ -12,7 +12,7 @@
 * core midrail, returns every resistor and the hold divider
 xvm  VDD VSS VMID vm  vm  i_vm  t_vm  vcn vcp midrail
 * buffer midrail, keeps the gain network's signal current off the core
-xvmb VDD VSS VMID vmb vmb i_vmb t_vmb vcn vcp midrail
+xvmb VDD VSS VMID vmb vmb i_vmb t_vmb vcn vcp midrail_buffer
 
 * ==============================================================================
 * Bias
@@ -29,7 +29,9 @@ xbias VDD VSS IBIAS ATRIM2 ATRIM1 ATRIM0 vcn vcp i_int1 t_int1 i_int2 t_int2
 xint VDD VSS vm v1 v2 EN FTRIM5 FTRIM4 FTRIM3 FTRIM2 FTRIM1 FTRIM0
 + i_int1 t_int1 i_int2 t_int2 vcn vcp rn1 rc2 rc3 x1 x1 x2 x2 int_pair
 
-xcond VDD VSS vm v1 rn1 rc2 rc3 i_s1 t_s1 i_s2 t_s2 i_s3 t_s3 vcn vcp conductor
+* each section's Z joins V1 and its X sense joins X here
+xcond VDD VSS v1 v1 v1 v1 rn1 rc2 rc3 rn1 rc2 rc3 i_s1 t_s1 i_s2 t_s2 i_s3 t_s3
++ vcn vcp conductor
 
 * ==============================================================================
 * Output buffer

@@ -20,9 +20,11 @@ BITS = 6
 RES_DEVICE, RES_L = "res_high_po_1p41", 13.85
 R_UNITS = {"r1": 10, "r2": 10, "rn1": 26, "rc2": 26, "rc3": 26}
 
-# hold divider, VH = VM * 1/180
+# hold divider, VH = VM - VM/204, which with the midrail follower's own offset
+# puts V1 near VMID - 5.0 mV
 DIV_L = 3.4                     # res_high_po_1p41, about 1.06 kOhm
-DIV_BOTTOM = 179                # the top unit repeated, so end resistance cancels in the ratio
+DIV_BOTTOM = 203                # the top unit repeated, so end resistance cancels in the ratio
+HOLD_ISOLATION = 10             # divider units between V2's hold gate and VM, about 10.6 kOhm
 
 
 def mos(name, d, g, s, b, model, w, l, reason):
@@ -113,12 +115,13 @@ def netlist():
         "* transmission gates, V1 to VH and V2 to VM while EN is low",
         mos("H1N", "v1", "en_n", "vh", "vss", "nfet_01v8_lvt", 4, 0.15, "lvt passes 0.9 V at 1.62 V slow, Ron well under 0.2 R"),
         mos("H1P", "v1", "en_p", "vh", "vdd", "pfet_01v8_lvt", 4, 0.35, "lvt, shortest allowed, shares the drop with H1N"),
-        mos("H2N", "v2", "en_n", "vm", "vss", "nfet_01v8_lvt", 4, 0.15, "as H1N"),
-        mos("H2P", "v2", "en_p", "vm", "vdd", "pfet_01v8_lvt", 4, 0.35, "as H1P"),
+        mos("H2N", "v2", "en_n", "v2h", "vss", "nfet_01v8_lvt", 4, 0.15, "as H1N"),
+        mos("H2P", "v2", "en_p", "v2h", "vdd", "pfet_01v8_lvt", 4, 0.35, "as H1P"),
         "",
     ]
-    out += series("rdt", "vm", "vh", 1, DIV_L, "top of the VM/180 divider, about 1 kOhm")
-    out += series("rdb", "vh", "vss", DIV_BOTTOM, DIV_L, "bottom of the VM/180 divider, about 190 kOhm")
+    out += series("rh2", "v2h", "vm", HOLD_ISOLATION, DIV_L, "keeps the bank of V2 off VM while held, so the midrail loop keeps its margin")
+    out += series("rdt", "vm", "vh", 1, DIV_L, "top of the VM/204 divider, about 1 kOhm")
+    out += series("rdb", "vh", "vss", DIV_BOTTOM, DIV_L, "bottom of the VM/204 divider, about 215 kOhm")
     out += ["", ".ends int_pair", ""]
     return "\n".join(out)
 

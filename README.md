@@ -47,8 +47,7 @@ The blocks below are each one file.
 | conductor | spice/conductor.spice | sections S1, S2 and S3 |
 | titratedsine | spice/titratedsine.spice | top level with both midrail followers, bias, int_pair, conductor and buffer |
 
-The xschem schematics are generated from the device lists in xschem/src by
-tools/cir2sch.py and committed with them.
+Each leaf is drawn in xschem, and its netlist is made by `make netlists`.
 
 ## 2. Results
 
