@@ -3,9 +3,6 @@ bank: capacitance of each trim bank at every frequency code
 * bank.sp   trim bank capacitance, residual and steps
 * ------------------------------------------------------------------------------
 
-* schematic int_pair, until its extraction is supplied
-.include "$ROOT/spice/int_pair.spice"
-
 * ==============================================================================
 * Sources
 * ==============================================================================

@@ -189,7 +189,9 @@ foreach name int1 int2 s1 s2 s3 vm vmb
     quit 1
   end
 
-  let margin     = 180 + phase_ugf
+  * cph can start a whole turn away, so the phase counts from its 1 kHz value.
+  let turns      = floor((loop_deg[0] + 180)/360)
+  let margin     = 180 + phase_ugf - 360*turns
   let unity_mhz  = crossing/1e6
   let error_pct  = 100*(10^(gain_1mhz/20) - 1)
   echo "pm_{$name}_deg = $&margin"

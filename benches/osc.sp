@@ -128,8 +128,9 @@ echo "freq_mhz = $&freq_mhz"
 echo "period_spread_pct = $&period_spread_pct"
 echo "amplitude_mv = $&amplitude_mv"
 
-* The period law of the banks, with C(32)/dC of 101, gives the code for 1 MHz.
-let code = floor(32 + 101*(freq_mhz - 1) + 0.5)
+* The period law of the banks, with C(32)/dC of 99 in the loop, gives the code
+* for 1 MHz.
+let code = floor(32 + 99*(freq_mhz - 1) + 0.5)
 if code < 0
   let code = 0
 end
@@ -237,13 +238,32 @@ if rc2_lo > 900
   quit 1
 end
 
-* growth from the hold kick, inside both breakpoints
-let radius = sqrt(state1*state1 + (v(xdut.v2) - v(xdut.vm))^2)
-let grow_a = -1
-let grow_b = -1
-meas tran grow_a when radius=0.008 rise=1 td=1.1u
-meas tran grow_b when radius=0.025 rise=1 td=1.1u
-if grow_b <= grow_a
+* Growth from the hold kick, from the swings of two whole cycles half a
+* microsecond after release. The release itself jumps V1 by several mV, and a
+* swing from one extreme to the next cancels the loop's equilibrium offset.
+let cross_a = -1
+let cross_b = -1
+let cross_c = -1
+meas tran cross_a when state1=0 rise=1 td=1.5u
+meas tran cross_b when state1=0 rise=2 td=1.5u
+meas tran cross_c when state1=0 rise=3 td=1.5u
+if cross_c <= cross_b
+  echo "osc: no two cycles after release"
+  quit 1
+end
+if cross_b <= cross_a
+  echo "osc: no two cycles after release"
+  quit 1
+end
+let swing_a = -1
+let swing_b = -1
+meas tran swing_a pp state1 from=$&cross_a to=$&cross_b
+meas tran swing_b pp state1 from=$&cross_b to=$&cross_c
+if swing_a <= 0
+  echo "osc: no swing in the first cycle after release"
+  quit 1
+end
+if swing_b <= swing_a
   echo "osc: no growth from the hold kick"
   quit 1
 end
@@ -255,7 +275,9 @@ let e_plus_mv      = 1e3*rc3_hi
 let e_minus_mv     = -1e3*rc2_lo
 let e_ratio        = e_plus_mv/e_minus_mv
 let a_over_e       = 2*state_mv/(e_plus_mv + e_minus_mv)
-let sigma_omega    = ln(0.025/0.008)/(grow_b - grow_a)*period3/(2*pi)
+let growth_a_mv    = 1e3*swing_a/2
+let growth_b_mv    = 1e3*swing_b/2
+let sigma_omega    = ln(swing_b/swing_a)/(2*pi)
 echo "trim_code = $&trim_code"
 echo "trim_freq_mhz = $&trim_freq_mhz"
 echo "state_mv = $&state_mv"
@@ -263,6 +285,8 @@ echo "e_plus_mv = $&e_plus_mv"
 echo "e_minus_mv = $&e_minus_mv"
 echo "e_ratio = $&e_ratio"
 echo "a_over_e = $&a_over_e"
+echo "growth_a_mv = $&growth_a_mv"
+echo "growth_b_mv = $&growth_b_mv"
 echo "sigma_omega = $&sigma_omega"
 .endc
 

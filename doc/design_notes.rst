@@ -155,3 +155,56 @@ The amplitude code changes the clipping depth of S2 and S3 and with it the
 loop's excess phase. The trim now verifies the frequency again at the final
 ATRIM and moves FTRIM one code toward the target where it lies more than half
 a step away.
+
+14. Follower loops in place
+===========================
+
+The first ccii_loop rebuilt every follower with its own resistor strings and
+an ideal midrail. Rebuilt in place on int_pair, with each X sense on its own
+pin, the real VM and EN low, it showed the core midrail follower at 34 and 25
+degrees (tt and fast) and the buffer midrail follower at 35, 44 and 28 degrees.
+While held, the hold gate of V2 hangs its 5 pF bank straight on VM, and the
+buffer follower drives only the gain network. The V2 gate now reaches VM
+through ten divider units (about 10.6 kOhm), and the buffer follower is its own
+leaf, midrail_buffer, with a 24 um compensation capacitor. Every loop then held
+49.5 degrees or more at every corner. A try with the larger capacitor in both
+followers slowed VM, and the oscillator latched at the fast corner.
+
+The first version of the in-place bench left every unmeasured break on its AC
+ground, which ran those followers open loop into VM and gave VM a loop gain of
+-16 dB at 1 kHz. Each pass now closes every break but the measured one.
+
+15. Clipping sections with the X stage at N Ic
+===============================================
+
+S2 and S3 were rebuilt as two matched leaves, clip_sink and clip_source, both
+with the nfet_01v8_lvt pair, an X stage at 4 Ic into Rc/4, a 1:4 Z copy and
+drivers near moderate inversion. Drawn first as single wide devices, the
+sections' gains came out 6 % high and 15 % low, because a wide device is not
+four units (narrow-width effect). Built from fingers of the unit width, they
+matched within 0.1 % at tt, and the conductor bench gave a real conductance at
+1 MHz of 0.986 to 0.998 of DC, with 2 to 8 degrees of lag instead of 11 to 19.
+
+A first try also raised the midrail capacitor to 24 um, and the running macro
+then gave A/E of 3.27 at tt. With the midrail as before, and with an ideal VM
+in a scratch run for comparison, A/E at tt is 2.77 and 2.71, so VM's own
+ripple is not what moves A/E. A second try at N = 2, which halves the section
+current through VM, gave no better A/E. The conductor bench, with V2 held on
+VM, matches the piecewise-linear law at 150 mV within 0.007 G0. The running
+macro adds about 0.058, 0.076 and 0.103 G0 of negative conductance (slow, tt,
+fast), most of it the integrators' own phase at 1 MHz, which grows from 1.2 to
+3.2 degrees from slow to fast. That spread alone moves A/E from 2.33 to 3.53,
+more than the window allows, so a_over_e at fast stays open until the
+integrators' excess phase is held within the slope budget.
+
+The first osc bench took sigma/omega from the time between radii of 8 and
+25 mV. The release now jumps V1 by several mV at once, so that time no longer
+measured growth. osc now takes it from the swings of two whole cycles after
+release.
+
+16. Hold offset centred with the follower counted
+=================================================
+
+VM sits 0.4 to 0.6 mV below VMID, on top of the divider's share. The divider
+is now one unit over 203 units, so VH lies VM/204 below VM and the hold gave
+-4.85, -4.90 and -4.90 mV (tt, slow, fast) on the schematic.

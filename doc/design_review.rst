@@ -40,26 +40,28 @@ The following table gives the findings and their coverage.
 |    | cycle.                      |                        |                                |                                             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 6  | The off-unit residual       | risks freq_trimmed at  | A switch at each unit, rho     | freq_trimmed at slow and fast. The bank     |
-|    | shrinks the trim margin to  | slow                   | below 3 %.                     | bench per bit and the model sweep are not   |
-|    | 0.9 %.                      |                        |                                | built yet.                                  |
+|    | shrinks the trim margin to  | slow                   | below 3 %.                     | rows bank_rho and bank_rho_equal of the     |
+|    | 0.9 %.                      |                        |                                | bank bench on the drawn int_pair. The model |
+|    |                             |                        |                                | sweep is not built yet.                     |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
-| 7  | Unequal residuals reverse   | risks trim_monotonic   | Equal rho for every bit, a     | Not built yet: trim_monotonic on the model, |
-|    | the MSB step.               |                        | switch at each unit.           | the extracted bank and the planted MSB      |
-|    |                             |                        |                                | fault.                                      |
+| 7  | Unequal residuals reverse   | risks trim_monotonic   | Equal rho for every bit, a     | bank_msb_step and bank_steps on the drawn   |
+|    | the MSB step.               |                        | switch at each unit.           | int_pair. Not built yet: trim_monotonic on  |
+|    |                             |                        |                                | the model and the planted MSB fault.        |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 8  | nfet_01v8 hold switches are | blocks hold_offset at  | lvt transmission gates.        | hold_offset at slow                         |
 |    | too weak at slow, 1.62 V.   | slow                   |                                |                                             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 9  | A code change while running | breaks the single-kick | Codes change only while EN is  | Every trim and held run applies its codes   |
-|    | steps both states by        | invariant              | low.                           | before EN rises. The retrim bench with      |
-|    | 0.27 V.                     |                        |                                | preset plates is not built yet.             |
+|    | steps both states by        | invariant              | low.                           | before EN rises, and the retrim rows (code  |
+|    | 0.27 V.                     |                        |                                | change from preset plates with EN low)      |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 10 | sigma/omega of 0.045 is too | risks start-up         | sigma/omega within 0.07 and    | The project row sigma_omega, and            |
 |    | slow to start from a small  |                        | 0.11.                          | held.startup_us                             |
 |    | kick.                       |                        |                                |                                             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
-| 11 | Z error currents move the   | risks start-up and     | Mirror mismatch below 0.65 %.  | Not built yet: the start-up mismatch run at |
-|    | equilibrium by 3.3 mV sigma.| hold_offset            |                                | tt.                                         |
+| 11 | Z error currents move the   | risks start-up and     | Mirror mismatch below 0.65 %.  | equilibrium_sigma and startup_samples of    |
+|    | equilibrium by 3.3 mV sigma.| hold_offset            |                                | startup_mismatch at tt. The sigma is 3.3 mV |
+|    |                             |                        |                                | and stands in signoff/pending.              |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 12 | A driver per unit makes a   | risks the 30-minute CI | One driver per bit, measuring  | The timing note in this folder              |
 |    | 40 us transient cost up to  |                        | runs start from .ic.           |                                             |
@@ -85,3 +87,87 @@ Nothing was simulated for it before the design was built.
 |    | wired as integrator 2 it    |                        | X sourcing.                    |                                             |
 |    | gives the wrong slope.      |                        |                                |                                             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
+
+3. Review of the first cut
+==========================
+
+The first cut was read again as a design review, from its netlists, benches
+and a clean-clone CI run, with three extra runs of the whole macro. The
+findings below name the run or row that covers each in this project. Where a
+row is unmet it also stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - Clipping sections run their X stage at Ic and cross over at 3 to
+       8.5 MHz, so their conductance at 1 MHz moves with corner.
+     - X stage at N Ic with a 1:N Z copy, tried at N = 4 and N = 2 (design
+       failures, section 15); not in the design yet.
+     - section_conductance from the conductor bench (0.954 at fast, unmet),
+       ccii_loop's crossover, margin, gain error and phase at 1 MHz for every
+       loop, and sigma_omega and a_over_e from osc.
+   * - 14
+     - S2 and S3 are unlike circuits, so the two halves of the cycle differ.
+     - Matched clipping leaves; not in the design yet.
+     - outer_slope_match and clip_level_match (conductor), s2_offset and
+       s3_offset (ccii_loop), all unmet.
+   * - 15
+     - The plan's HD3 was 5 dB optimistic.
+     - thd_stretch after findings 13 and 14.
+     - thd_stretch, unmet, with no attempt recorded yet.
+   * - 16
+     - The clipped follower's gain node runs to the rail.
+     - A clamp at the gain node; not built.
+     - The conductor bench prints each clipping section's gain node swing
+       through both breakpoints.
+   * - 17
+     - Hold offset centred 0.6 to 1 mV low.
+     - The divider is VM/204, centring the hold with the follower counted.
+     - hold_offset: -4.85, -4.90 and -4.90 mV on the schematic.
+   * - 18
+     - The trim range is not centred.
+     - 55 fixed units and a new resistor unit.
+     - freq_trimmed; on the schematic slow trims at code 6 and fast at 55.
+       The extracted core is not yet simulated in titratedsine.
+   * - 19
+     - Leaf schematics were generated label lists.
+     - Every leaf drawn in xschem with wires; the generator and its lists
+       removed.
+     - The netlist comparison of doc/runs.rst, section 4.
+   * - 20
+     - Ic is scaled by channel length.
+     - Units of one size; not built yet.
+     - The bias bench prints Ic at every ATRIM code at the corner, 0 C and
+       70 C.
+   * - 21
+     - The S3 follower had 48.8 degrees at slow.
+     - In-place measurement and the hold isolation of design failures,
+       section 14.
+     - ccii_stability from ccii_loop in place, 50.1 degrees at slow on the
+       schematic.
+   * - 22
+     - Resistor widths that the kit does not draw.
+     - Every res_high_po at a kit width, named by its width-specific device.
+     - LVS of int_pair in its own configuration.
+   * - 23
+     - ccii_loop measured its own resistor strings on an ideal midrail.
+     - int_pair and the conductor bring each X sense out on its own pin, and
+       ccii_loop breaks every loop in place with EN low.
+     - ccii_stability; the in-place bench found the midrail loops at 25 to 35
+       degrees (design failures, section 14).
+   * - 24
+     - The trim span shrinks after extraction.
+     - Seven fixed units out of each bank (62 to 55).
+     - freq_trimmed and the bank bench; the extracted core is not yet
+       simulated in titratedsine.
+   * - 25
+     - The MSB fault may pass a sweep that only asks for falling frequency.
+     - monotonic counts a step only at half a mean step or more.
+     - bank_msb_step of int_pair (1.00 on the drawn bank at every corner);
+       the model and its MSB fault are not built yet.

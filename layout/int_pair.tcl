@@ -7,22 +7,24 @@
 # ==============================================================================
 
 # shared with tools/mkintpair.py
-set unit_size    4.8                 ;# bank MIM unit, square
-set fixed_units  55                  ;# per bank
-set bits         6
-set res_length   13.85               ;# res_high_po_1p41 unit of the resistor array
-set res_counts   {r1 10 r2 10 rn1 26 rc2 26 rc3 26}
-set div_length   3.4                 ;# res_high_po_1p41 unit of the hold divider
-set div_bottom   179
+set unit_size      4.8               ;# bank MIM unit, square
+set fixed_units    55                ;# per bank
+set bits           6
+set res_length     13.85             ;# res_high_po_1p41 unit of the resistor array
+set res_counts     {r1 10 r2 10 rn1 26 rc2 13 rc3 13}  ;# units a string
+set res_strings    {rc2 2 rc3 2}     ;# parallel strings, one unless listed
+set div_length     3.4               ;# res_high_po_1p41 unit of the hold divider
+set div_bottom     203
+set hold_isolation 10                ;# hold divider units from v2h to vm
 
 # drawing only
-set bank_columns 8                   ;# active columns of each bank, even
-set res_dummies  2                   ;# at each end of the resistor array
-set div_rows     2
-set track        0.8                 ;# channel track pitch
-set device_gap   1.8                 ;# ring to ring, clears the n-well spacing
-set margin       1.5                 ;# channel to device row, clears a MIM's metal3
-set line_pitch   0.5                 ;# bank gate lines
+set bank_columns   8                 ;# active columns of each bank, even
+set res_dummies    2                 ;# at each end of the resistor array
+set div_rows       3
+set track          0.8               ;# channel track pitch
+set device_gap     1.8               ;# ring to ring, clears the n-well spacing
+set margin         1.5               ;# channel to device row, clears a MIM's metal3
+set line_pitch     0.5               ;# bank gate lines
 
 set ports {vdd vss vm v1 v2 en ft5 ft4 ft3 ft2 ft1 ft0 ib1 it1 ib2 it2 vcn vcp
            rn1 rc2 rc3 x1 xs1 x2 xs2}
@@ -448,6 +450,7 @@ proc res_plan {} {
     set deal {}
     set middle {}
     foreach {name count} $::res_counts {
+        set count [expr {$count * [strings_of $name]}]
         set half [expr {$count / 2}]
         for {set j 0} {$j < $half} {incr j} { lappend deal [list [expr {($j + 0.5) / $half}] $name] }
         if {$count % 2} { lappend middle $name }
@@ -456,6 +459,23 @@ proc res_plan {} {
     foreach item [lsort -real -index 0 $deal] { lappend left [lindex $item 1] }
     set dummies [lrepeat $::res_dummies dummy]
     return [concat $dummies $left $middle [lreverse $left] $dummies]
+}
+
+proc strings_of {name} {
+    expr {[dict exists $::res_strings $name] ? [dict get $::res_strings $name] : 1}
+}
+
+# Slots of each string of a resistor. A single string runs left to right. Two
+# strings take one half each, both starting at the outer end, so the pair is
+# mirrored about the array centre.
+proc string_slots {slots name} {
+    set units [lsearch -all $slots $name]
+    switch [strings_of $name] {
+        1 { return [list $units] }
+        2 { set half [expr {[llength $units] / 2}]
+            return [list [lrange $units 0 $half-1] [lreverse [lrange $units $half end]]] }
+    }
+    error "resistor array: $name has more than two strings"
 }
 
 # Series string through slots, entering at the bottom of the first, links
@@ -545,14 +565,15 @@ proc resistor_array {base x} {
         set down [list [pin vss [lindex $groups 0] bottom]]
         set up {}
         foreach name $names index [lsearch -all $names *] {
-            set units [lsearch -all $slots $name]
             set yt [expr {$link_top + ($index + 0.5) * $::track}]
             set yb [expr {$link_bottom + ($index + 0.5) * $::track}]
-            if {$pass eq "draw"} { string_links $units $top $bottom $yt $yb }
-            set terms [string_ends $units $top $bottom {*}[dict get $ends $name]]
-            lappend down [lindex $terms 0]
-            lassign [lindex $terms 1] side term
-            if {$side eq "top"} { lappend up $term } else { lappend down $term }
+            foreach units [string_slots $slots $name] {
+                if {$pass eq "draw"} { string_links $units $top $bottom $yt $yb }
+                set terms [string_ends $units $top $bottom {*}[dict get $ends $name]]
+                lappend down [lindex $terms 0]
+                lassign [lindex $terms 1] side term
+                if {$side eq "top"} { lappend up $term } else { lappend down $term }
+            }
         }
         set bottom_channel [net_count $down]
     }
@@ -564,16 +585,23 @@ proc resistor_array {base x} {
 # Hold divider
 # ==============================================================================
 
-# One unit from vm to vh over div_bottom units to vss, snaking through the rows.
+# Metal1 across two pads of one row.
+proc bridge {a b} {
+    rect m1 [expr {min([lindex $a 0], [lindex $b 0])}] [lindex $a 1] [expr {max([lindex $a 2], [lindex $b 2])}] [lindex $a 3]
+}
+
+# One unit from vm to vh over div_bottom units to vss, snaking through the
+# rows, and the hold string from v2h to vm beside the first row.
 proc divider {base x} {
     set total [expr {1 + $::div_bottom}]
     if {$total % $::div_rows} { error "divider: $total units do not fill $::div_rows rows" }
+    if {$::hold_isolation % 2} { error "divider: an odd hold string ends at the top" }
     set per_row [expr {$total / $::div_rows}]
     set slots [concat dummy [lrepeat $per_row unit] dummy]
     set cell [generate res_high_po_1p41 l $::div_length nx [llength $slots] viagl 100 viagr 100]
     lassign [extent $cell] x0 y0 x1 y1
     set cx [expr {$x - $x0}]
-    set first [expr {$base + 2 * $::track + $::margin - $y0}]
+    set first [expr {$base + 3 * $::track + $::margin - $y0}]
     set pitch [expr {$y1 - $y0 + 0.6}]
     set rows {}
     for {set r 0} {$r < $::div_rows} {incr r} {
@@ -605,7 +633,7 @@ proc divider {base x} {
         set pa [lindex $rows $ra $side $sa]
         set pb [lindex $rows $rb $side $sb]
         if {$ra == $rb} {
-            rect m1 [expr {min([lindex $pa 0], [lindex $pb 0])}] [lindex $pa 1] [expr {max([lindex $pa 2], [lindex $pb 2])}] [lindex $pa 3]
+            bridge $pa $pb
         } else {
             set xm [mid_x $pa]
             via 1 $xm [mid_y $pa]
@@ -618,10 +646,24 @@ proc divider {base x} {
     lassign [lindex $slot_of end] r s
     set side [expr {($total - 1) % 2 ? 2 : 1}]
     set pad [lindex $rows $r $side $s]
-    set dummy [lindex $rows $r $side [expr {$r % 2 ? $s - 1 : $s + 1}]]
-    rect m1 [expr {min([lindex $pad 0], [lindex $dummy 0])}] [lindex $pad 1] [expr {max([lindex $pad 2], [lindex $dummy 2])}] [lindex $pad 3]
+    bridge $pad [lindex $rows $r $side [expr {$r % 2 ? $s - 1 : $s + 1}]]
 
-    set down [list [pin vss [lindex $stubs 0] bottom] [pin vm [lindex $rows 0 2 1] bottom]]
+    # hold string, its own row of the same unit
+    set hold_slots [concat dummy [lrepeat $::hold_isolation unit] dummy]
+    set hold [generate res_high_po_1p41 l $::div_length nx [llength $hold_slots] viagl 100 viagr 100]
+    set hx [expr {$cx + $x1 + $::device_gap - [lindex [extent $hold] 0]}]
+    place $hold $hx $first
+    lassign [res_pads $hold $hx $first] hold_groups hold_top hold_bottom
+    tie_dummies $hold_slots $hold_groups $hold_top $hold_bottom
+    for {set s 1} {$s < $::hold_isolation} {incr s} {
+        set pads [expr {$s % 2 ? $hold_top : $hold_bottom}]
+        bridge [lindex $pads $s] [lindex $pads [expr {$s + 1}]]
+    }
+
+    # vss, vm and v2h below
+    set down [list [pin vss [lindex $stubs 0] bottom] [pin vm [lindex $rows 0 2 1] bottom] \
+                   [pin vss [lindex $hold_groups 0] bottom] [pin v2h [lindex $hold_bottom 1] bottom] \
+                   [pin vm [lindex $hold_bottom $::hold_isolation] bottom]]
     channel $base $down
     set tap [lindex $rows 0 1 2]
     set top [expr {$first + ($::div_rows - 1) * $pitch + $y1 + $::margin}]
@@ -638,7 +680,7 @@ snap internal
 load int_pair
 
 set inner {nb tail ng nd px sx pz sz nz}
-set nets [concat $::ports {g0 g1 g2 g3 g4 g5 ftn0 ftn1 ftn2 ftn3 ftn4 ftn5 en_n en_p vh}]
+set nets [concat $::ports {g0 g1 g2 g3 g4 g5 ftn0 ftn1 ftn2 ftn3 ftn4 ftn5 en_n en_p vh v2h}]
 foreach tag {i1 i2} { foreach net $inner { lappend nets ${tag}_$net } }
 set left [expr {[spines $nets] + 2.0}]
 
@@ -651,8 +693,8 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 }
 lappend nmos {mos nfet_01v8 0.84 0.15 en_n en vss vss} {mos nfet_01v8 0.84 0.15 en_p en_n vss vss}
 lappend pmos {mos pfet_01v8 1.68 0.15 en_n en vdd vdd} {mos pfet_01v8 1.68 0.15 en_p en_n vdd vdd}
-lappend nmos {mos nfet_01v8_lvt 4 0.15 v1 en_n vh vss} {mos nfet_01v8_lvt 4 0.15 v2 en_n vm vss}
-lappend pmos {mos pfet_01v8_lvt 4 0.35 v1 en_p vh vdd} {mos pfet_01v8_lvt 4 0.35 v2 en_p vm vdd}
+lappend nmos {mos nfet_01v8_lvt 4 0.15 v1 en_n vh vss} {mos nfet_01v8_lvt 4 0.15 v2 en_n v2h vss}
+lappend pmos {mos pfet_01v8_lvt 4 0.35 v1 en_p vh vdd} {mos pfet_01v8_lvt 4 0.35 v2 en_p v2h vdd}
 set y [row 0 $left $nmos]
 set y [row $y $left $pmos]
 

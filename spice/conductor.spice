@@ -16,11 +16,11 @@
 * S1, linear over the whole swing
 xs1 vdd vss v1 rn1 xs1 z1 ib1 it1 vcn vcp ccii
 
-* S2, X sinking clipped at Ic below -E
-xs2 vdd vss v1 rc2 xs2 z2 ib2 it2 vcn vcp ccii
+* S2, X sinking clipped at 4 Ic into Rc/4 below -E
+xs2 vdd vss v1 rc2 xs2 z2 ib2 it2 vcn vcp clip_sink
 
-* S3, X sourcing clipped at Ic above +E
-xs3 vdd vss v1 rc3 xs3 z3 ib3 it3 vcn vcp ccii_nx
+* S3, X sourcing clipped at 4 Ic into Rc/4 above +E
+xs3 vdd vss v1 rc3 xs3 z3 ib3 it3 vcn vcp clip_source
 
 * ==============================================================================
 * Wire load estimates

@@ -18,7 +18,11 @@ BITS = 6
 # resistor array, units of res_high_po_1p41 L=13.85 (about 3.47 kOhm), f(32) set so slow and fast trim inside the range
 # RN1 and Rc are set from the in-place slopes, so they carry the sections' gain and the loop's excess phase.
 RES_DEVICE, RES_L = "res_high_po_1p41", 13.85
-R_UNITS = {"r1": 10, "r2": 10, "rn1": 26, "rc2": 26, "rc3": 26}
+R_UNITS = {"r1": 10, "r2": 10, "rn1": 26, "rc2": 13, "rc3": 13}
+
+# Each clipping section's X stage runs at 4 Ic into Rc/4, two parallel strings
+# of 13 units, so E = Ic Rc and the section's conductance stay those of Rc.
+R_STRINGS = {"rc2": 2, "rc3": 2}
 
 # hold divider, VH = VM - VM/204, which with the midrail follower's own offset
 # puts V1 near VMID - 5.0 mV
@@ -82,8 +86,10 @@ def netlist():
     out += series("r1", "x1", "vm", R_UNITS["r1"], RES_L, "R1 sets the first time constant")
     out += series("r2", "v1", "x2", R_UNITS["r2"], RES_L, "R2 equal to R1, loads V1 with G0")
     out += series("rn1", "rn1", "vm", R_UNITS["rn1"], RES_L, "RN1 of section S1, 0.385 G0 drawn, set from sigma/omega and A/E in place")
-    out += series("rc2", "rc2", "vm", R_UNITS["rc2"], RES_L, "Rc of section S2, 0.385 G0 drawn for -0.36 G0 in place")
-    out += series("rc3", "rc3", "vm", R_UNITS["rc3"], RES_L, "Rc of section S3, as S2")
+    for string in range(R_STRINGS["rc2"]):
+        out += series(f"rc2{'ab'[string]}", "rc2", "vm", R_UNITS["rc2"], RES_L, "Rc/4 of section S2 with its twin")
+    for string in range(R_STRINGS["rc3"]):
+        out += series(f"rc3{'ab'[string]}", "rc3", "vm", R_UNITS["rc3"], RES_L, "Rc/4 of section S3 with its twin")
     out += [
         "",
         "* ==============================================================================",

@@ -9,7 +9,7 @@ from .measure import closest
 
 TARGET_HZ        = 1.0e6
 TARGET_PEAK      = 0.250    # V, at OUT
-BANK_RATIO       = 101      # C(32)/dC of each frequency bank, design value
+BANK_RATIO       = 99       # C(32)/dC of each frequency bank in the loop, fitted from the osc runs
 FTRIM_MID        = 32
 FTRIM_CODES      = 64
 ATRIM_NOMINAL    = 4
