@@ -2,13 +2,13 @@
 # Makefile   builds the titratedsine views from source
 # ------------------------------------------------------------------------------
 
-LEAVES   := ccii ccii_nx midrail midrail_buffer bias trim_switch out_buffer
+LEAVES   := ccii ccii_nx clip_sink clip_source midrail midrail_buffer bias trim_switch out_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists spice layout layout_png main pytest signoff test plots clean
+.PHONY: all netlists spice layout extracted layout_png main pytest signoff test plots clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -58,6 +58,12 @@ build/layout/int_pair_lvs.spice: spice/int_pair.spice build/xschem/ccii.spice bu
 	@mkdir -p build/layout
 	cat $^ > $@
 
+# The extracted int_pair that make main simulates, as signoff extracts it
+extracted: build/extracted/int_pair.spice
+
+build/extracted/int_pair.spice: build/layout/int_pair.gds build/layout/int_pair_lvs.spice
+	signoff extract signoff/titratedsine.toml int_pair
+
 layout_png: doc/int_pair_layout.png
 
 doc/int_pair_layout.png: build/layout/int_pair.gds tools/plot_layout.py
@@ -68,7 +74,7 @@ doc/int_pair_layout.png: build/layout/int_pair.gds tools/plot_layout.py
 # ==============================================================================
 
 # whole oscillator at tt, 1.8 V, 27 C
-main: all
+main: all extracted
 	PYTHONPATH=python $(PYTHON) -m titratedsine.main --trim
 
 pytest:

@@ -3,7 +3,6 @@ ccii_loop: CCII+ follower loop gains in place in the macro
 * ccii_loop.sp   follower stability, 1 MHz response and offsets
 * ------------------------------------------------------------------------------
 
-.include "$ROOT/spice/int_pair.spice"
 .include "$ROOT/spice/conductor.spice"
 
 * ==============================================================================
@@ -62,16 +61,12 @@ rload    out      vret     10k
 vret     vret     0        0.9
 cload    out      0        20p
 
-* wire load estimates of the top level and of int_pair
+* wire load estimates of the top level
 cwvm     vm       0        100f
 cwvmb    vmb      0        30f
 cwvcn    vcn      0        50f
 cwvcp    vcp      0        50f
 cwout    out      0        30f
-cwv1     v1       0        150f
-cwv2     v2       0        150f
-cwx1     x1       0        20f
-cwx2     x2       0        20f
 
 * ==============================================================================
 * Loop breaks, closed at DC and open at AC

@@ -3,7 +3,6 @@ conductor: piecewise-linear conductor with the load of R2 at V1
 * conductor.sp   conductor slopes, breakpoints and 1 MHz admittance
 * ------------------------------------------------------------------------------
 
-.include "$ROOT/spice/int_pair.spice"
 .include "$ROOT/spice/conductor.spice"
 
 * ==============================================================================
@@ -73,15 +72,11 @@ vv1      v1drv    0        dc {vmid} ac 1 sin({vmid} 0.15 1meg)
 vsense   v1drv    v1       0
 vv2      v2       vm       0
 
-* wire load estimates of the top level and of int_pair
+* wire load estimates of the top level
 cwvm     vm       0        100f
 cwvmb    vmb      0        30f
 cwvcn    vcn      0        50f
 cwvcp    vcp      0        50f
-cwv1     v1       0        150f
-cwv2     v2       0        150f
-cwx1     x1       0        20f
-cwx2     x2       0        20f
 
 .control
 set num_threads=1

@@ -3,7 +3,6 @@ hold: first state against the midrail input while disabled
 * hold.sp   held state offset with EN low
 * ------------------------------------------------------------------------------
 
-.include "$ROOT/spice/int_pair.spice"
 .include "$ROOT/spice/conductor.spice"
 .include "$ROOT/spice/titratedsine.spice"
 

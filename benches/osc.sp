@@ -3,7 +3,6 @@ osc: untrimmed oscillator from enable and from outside the cycle
 * osc.sp   periodicity, limit cycle, growth and breakpoints
 * ------------------------------------------------------------------------------
 
-.include "$ROOT/spice/int_pair.spice"
 .include "$ROOT/spice/conductor.spice"
 .include "$ROOT/spice/titratedsine.spice"
 

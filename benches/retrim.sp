@@ -3,7 +3,6 @@ retrim: frequency code change with EN low, then one clean start
 * retrim.sp   code change while held, release and start-up
 * ------------------------------------------------------------------------------
 
-.include "$ROOT/spice/int_pair.spice"
 .include "$ROOT/spice/conductor.spice"
 .include "$ROOT/spice/titratedsine.spice"
 

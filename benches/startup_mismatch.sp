@@ -3,7 +3,6 @@ startup_mismatch: equilibrium offset and start-up of one mismatch sample
 * startup_mismatch.sp   loop equilibrium and start-up from the hold
 * ------------------------------------------------------------------------------
 
-.include "$ROOT/spice/int_pair.spice"
 .include "$ROOT/spice/conductor.spice"
 .include "$ROOT/spice/titratedsine.spice"
 

@@ -3,7 +3,6 @@ supply: mean VDD current of the running oscillator
 * supply.sp   supply current over whole periods
 * ------------------------------------------------------------------------------
 
-.include "$ROOT/spice/int_pair.spice"
 .include "$ROOT/spice/conductor.spice"
 .include "$ROOT/spice/titratedsine.spice"
 

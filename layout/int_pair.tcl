@@ -10,7 +10,7 @@
 set unit_size      4.8               ;# bank MIM unit, square
 set fixed_units    55                ;# per bank
 set bits           6
-set res_length     13.85             ;# res_high_po_1p41 unit of the resistor array
+set res_length     12.72             ;# res_high_po_1p41 unit of the resistor array
 set res_counts     {r1 10 r2 10 rn1 26 rc2 13 rc3 13}  ;# units a string
 set res_strings    {rc2 2 rc3 2}     ;# parallel strings, one unless listed
 set div_length     3.4               ;# res_high_po_1p41 unit of the hold divider
@@ -715,7 +715,7 @@ foreach tag {i1 i2} y_in {v2 vm} x {x1 x2} xs {xs1 xs2} z {v1 v2} ib {ib1 ib2} i
     lappend pmos [list mos pfet_01v8_lvt 8 1 $nd $nd vdd vdd] [list mos pfet_01v8_lvt 8 1 $ng $nd vdd vdd] \
                  [list mos pfet_01v8_lvt 24 3 $px $ng vdd vdd] [list mos pfet_01v8_lvt 24 3 $pz $ng vdd vdd] \
                  [list mos pfet_01v8_lvt 8 0.5 $x vcp $px vdd] [list mos pfet_01v8_lvt 8 0.5 $z vcp $pz vdd]
-    lappend passive [list res 28.6 $ng $nz] [list mim 17 17 vdd $nz]
+    lappend passive [list res 28.6 $ng $nz] [list mim 22 22 vdd $nz]
 }
 set y [row $y $left $nmos]
 set y [row $y $left $pmos]

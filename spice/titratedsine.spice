@@ -50,10 +50,4 @@ cwvcn  vcn  VSS 50f
 cwvcp  vcp  VSS 50f
 cwout  OUT  VSS 30f
 
-* int_pair nets, until its layout is extracted
-cwv1   v1   VSS 150f
-cwv2   v2   VSS 150f
-cwx1   x1   VSS 20f
-cwx2   x2   VSS 20f
-
 .ends titratedsine

@@ -14,15 +14,19 @@ from .spice import ROOT, TIMEOUT, Macro, SimulationError, typical_header
 from .trim import ATRIM_NOMINAL, BANK_RATIO, FTRIM_MID
 
 CONFIGURATION = "signoff/titratedsine.toml"
+EXTRACTED     = "build/extracted/int_pair.spice"
 
 
 def leaf_cells(root, target):
-    """The leaf netlists that the sign-off configuration lists, as one file."""
+    """The leaf netlists that the sign-off configuration lists, and the extracted int_pair, as one file."""
     library = tomllib.loads((root / CONFIGURATION).read_text())["library"]
     paths = [root / library["schematic"].format(cell=cell) for cell in library["cells"]]
     missing = [str(path.relative_to(root)) for path in paths if not path.is_file()]
     if missing:
         raise SimulationError(f"no netlist {', '.join(missing)}: run make netlists first")
+    if not (root / EXTRACTED).is_file():
+        raise SimulationError(f"no netlist {EXTRACTED}: run make extracted first")
+    paths.append(root / EXTRACTED)
     text = [f"* leaf cells of {CONFIGURATION}"]
     for path in paths:
         text += [line for line in path.read_text().splitlines() if not re.fullmatch(r"(?i)\s*\.end\s*", line)]

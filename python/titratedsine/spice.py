@@ -12,7 +12,7 @@ from pathlib import Path
 from .waveform import read_wrdata
 
 ROOT        = Path(__file__).resolve().parents[2]
-DESIGN      = ("spice/int_pair.spice", "spice/conductor.spice", "spice/titratedsine.spice")
+DESIGN      = ("spice/conductor.spice", "spice/titratedsine.spice")
 STEP        = 5e-9      # s, also the largest time step
 TIMEOUT     = None      # runs are bounded by signoff's own time-out, not here
 EDGE        = 2e-9      # s, of EN and the trim inputs
