@@ -2,7 +2,7 @@
 # Makefile   builds the titratedsine views from source
 # ------------------------------------------------------------------------------
 
-LEAVES   := ccii ccii_nx clip_sink clip_source midrail midrail_buffer bias trim_switch out_buffer
+LEAVES   := ccii clip_sink clip_source midrail midrail_buffer bias trim_switch out_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 

@@ -13,11 +13,11 @@ xcas     in  vcn  mid vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 xdiode   mid in   vss vss sky130_fd_pr__nfet_01v8 W=6 L=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends ccii_reference
 
-* CCII+ current input (ccii_nx)
-.subckt nx_reference in vcn vss
+* clipping section current input (clip_sink and clip_source)
+.subckt clip_reference in vcn vss
 xcas     in  vcn  mid vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode   mid in   vss vss sky130_fd_pr__nfet_01v8 W=1 L=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends nx_reference
+xdiode   mid in   vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+.ends clip_reference
 
 * midrail follower current input
 .subckt midrail_reference in vcn vss
@@ -79,15 +79,16 @@ xlbuf    i_buf    0        buffer_reference
 
 * clip currents, each into its own section's input
 vsense2  i_s2     ref2     0
-xls2     ref2     vcn 0    ccii_reference
+xls2     ref2     vcn 0    clip_reference
 vsense3  i_s3     ref3     0
-xls3     ref3     vcn 0    nx_reference
+xls3     ref3     vcn 0    clip_reference
 
 .control
 set num_threads=1
 
-* the trim's step table
-let table_step = 1.0775
+* the trim's step table, the divider law (23 + k)/(30 - k) against code 4
+let table = vector(8)
+let table = (23 + table)/(30 - table)/(27/26)
 
 setplot new
 set store = $curplot
@@ -167,8 +168,8 @@ while pass < 3
       echo "s2_step{$code_name}{$tag} = $&step2"
       echo "s3_step{$code_name}{$tag} = $&step3"
     end
-    let error2 = abs(clip2[code]/clip2[4]/table_step^(code - 4) - 1)
-    let error3 = abs(clip3[code]/clip3[4]/table_step^(code - 4) - 1)
+    let error2 = abs(clip2[code]/clip2[4]/table[code] - 1)
+    let error3 = abs(clip3[code]/clip3[4]/table[code] - 1)
     if error2 > worst2
       let worst2 = error2
     end

@@ -249,15 +249,6 @@ echo "section_1mhz_ratio = $&worst"
 save v(xcond.xs2.ng) v(xcond.xs3.ng) i(vsense) v(vm)
 tran 2n 4u 2u 2n
 
-* Describing-function conductance at 150 mV, the in-phase fundamental of the
-* current over two whole periods, against the load of R2 as G0
-linearize i(vsense) v(vm)
-let phase    = 2*pi*1e6*time
-let in_phase = 2*mean(i(vsense)*sin(phase))/0.15
-let df_g0    = in_phase/$g0
-let vm_pp_mv = 1e3*(vecmax(v(vm)) - vecmin(v(vm)))
-echo "df_150mv_g0 = $&df_g0"
-echo "vm_ripple_mv = $&vm_pp_mv"
 let ng2_min = 999
 let ng2_max = -999
 let ng3_min = 999
@@ -274,6 +265,16 @@ echo "ng2_min_v = $&ng2_min"
 echo "ng2_max_v = $&ng2_max"
 echo "ng3_min_v = $&ng3_min"
 echo "ng3_max_v = $&ng3_max"
+
+* Describing-function conductance at 150 mV, the in-phase fundamental of the
+* current over two whole periods, against the load of R2 as G0
+linearize i(vsense) v(vm)
+let phase    = 2*pi*1e6*time
+let in_phase = 2*mean(i(vsense)*sin(phase))/0.15
+let df_g0    = in_phase/$g0
+let vm_pp_mv = 1e3*(vecmax(v(vm)) - vecmin(v(vm)))
+echo "df_150mv_g0 = $&df_g0"
+echo "vm_ripple_mv = $&vm_pp_mv"
 .endc
 
 .end

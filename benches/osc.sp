@@ -127,9 +127,9 @@ echo "freq_mhz = $&freq_mhz"
 echo "period_spread_pct = $&period_spread_pct"
 echo "amplitude_mv = $&amplitude_mv"
 
-* The period law of the banks, with C(32)/dC of 99 in the loop, gives the code
+* The period law of the banks, with C(32)/dC of 103 in the loop, gives the code
 * for 1 MHz.
-let code = floor(32 + 99*(freq_mhz - 1) + 0.5)
+let code = floor(32 + 103*(freq_mhz - 1) + 0.5)
 if code < 0
   let code = 0
 end

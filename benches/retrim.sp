@@ -6,43 +6,45 @@ retrim: frequency code change with EN low, then one clean start
 .include "$ROOT/spice/conductor.spice"
 .include "$ROOT/spice/titratedsine.spice"
 
-* EN falls, the code steps from 31 to 32, EN rises
-.param t_hold=2u t_code=3u t_rise=5u edge=2n
-* where the floating plates of bit 5 sit at code 31
-.param plate=0.86
+* Supplies ramp with EN low, the macro runs at code 31 from the hold kick,
+* then EN falls, the code steps from 31 to 32 and EN rises. The off units'
+* bottom plates of bit 5 are coupled up with V1 during the ramp and float at
+* code 31, as in a part.
+.param t_ramp=1u t_run=2u t_hold=8u t_code=9u t_rise=11u edge=2n
 
 * ==============================================================================
 * Sources
 * ==============================================================================
 
-vdd      vdd      0        {vdd}
+vdd      vdd      0        pwl(0 0 {t_ramp} {vdd})
 
-vvmid    vmidsrc  0        {vmid}
+vvmid    vmidsrc  0        pwl(0 0 {t_ramp} {vmid})
 rvmid    vmidsrc  vmid     10k
 
-ibias    0        ibias    {ibias}
+ibias    0        ibias    pwl(0 0 {t_ramp} {ibias})
 rbias    ibias    0        10meg
 cbias    ibias    0        1p
 
-ven      ensrc    0        pwl(0 {vdd} {t_hold} {vdd} {t_hold+edge} 0 {t_rise} 0 {t_rise+edge} {vdd})
+ven      ensrc    0        pwl(0 0 {t_run} 0 {t_run+edge} {vdd} {t_hold} {vdd} {t_hold+edge} 0 {t_rise} 0
++ {t_rise+edge} {vdd})
 ren      ensrc    en       1k
 
 * FTRIM 31, then 32 while EN is low
 vf5      f5src    0        pwl(0 0 {t_code} 0 {t_code+edge} {vdd})
 rf5      f5src    f5       1k
-vf4      f4src    0        pwl(0 {vdd} {t_code} {vdd} {t_code+edge} 0)
+vf4      f4src    0        pwl(0 0 {t_ramp} {vdd} {t_code} {vdd} {t_code+edge} 0)
 rf4      f4src    f4       1k
-vf3      f3src    0        pwl(0 {vdd} {t_code} {vdd} {t_code+edge} 0)
+vf3      f3src    0        pwl(0 0 {t_ramp} {vdd} {t_code} {vdd} {t_code+edge} 0)
 rf3      f3src    f3       1k
-vf2      f2src    0        pwl(0 {vdd} {t_code} {vdd} {t_code+edge} 0)
+vf2      f2src    0        pwl(0 0 {t_ramp} {vdd} {t_code} {vdd} {t_code+edge} 0)
 rf2      f2src    f2       1k
-vf1      f1src    0        pwl(0 {vdd} {t_code} {vdd} {t_code+edge} 0)
+vf1      f1src    0        pwl(0 0 {t_ramp} {vdd} {t_code} {vdd} {t_code+edge} 0)
 rf1      f1src    f1       1k
-vf0      f0src    0        pwl(0 {vdd} {t_code} {vdd} {t_code+edge} 0)
+vf0      f0src    0        pwl(0 0 {t_ramp} {vdd} {t_code} {vdd} {t_code+edge} 0)
 rf0      f0src    f0       1k
 
 * ATRIM 4
-va2      a2src    0        {vdd}
+va2      a2src    0        pwl(0 0 {t_ramp} {vdd})
 ra2      a2src    a2       1k
 va1      a1src    0        0
 ra1      a1src    a1       1k
@@ -56,39 +58,17 @@ cload    out      0        20p
 
 xdut vdd 0 vmid ibias en f5 f4 f3 f2 f1 f0 a2 a1 a0 out titratedsine
 
-* ==============================================================================
-* Start near the cycle, bit 5's plates floating
-* ==============================================================================
-
-.ic v(xdut.v1)={vmid+0.1} v(xdut.v2)={vmid}
-.ic v(xdut.xint.bp1_5_0)={plate} v(xdut.xint.bp1_5_1)={plate} v(xdut.xint.bp1_5_2)={plate} v(xdut.xint.bp1_5_3)={plate}
-+ v(xdut.xint.bp1_5_4)={plate} v(xdut.xint.bp1_5_5)={plate} v(xdut.xint.bp1_5_6)={plate} v(xdut.xint.bp1_5_7)={plate}
-+ v(xdut.xint.bp1_5_8)={plate} v(xdut.xint.bp1_5_9)={plate} v(xdut.xint.bp1_5_10)={plate} v(xdut.xint.bp1_5_11)={plate}
-+ v(xdut.xint.bp1_5_12)={plate} v(xdut.xint.bp1_5_13)={plate} v(xdut.xint.bp1_5_14)={plate} v(xdut.xint.bp1_5_15)={plate}
-+ v(xdut.xint.bp1_5_16)={plate} v(xdut.xint.bp1_5_17)={plate} v(xdut.xint.bp1_5_18)={plate} v(xdut.xint.bp1_5_19)={plate}
-+ v(xdut.xint.bp1_5_20)={plate} v(xdut.xint.bp1_5_21)={plate} v(xdut.xint.bp1_5_22)={plate} v(xdut.xint.bp1_5_23)={plate}
-+ v(xdut.xint.bp1_5_24)={plate} v(xdut.xint.bp1_5_25)={plate} v(xdut.xint.bp1_5_26)={plate} v(xdut.xint.bp1_5_27)={plate}
-+ v(xdut.xint.bp1_5_28)={plate} v(xdut.xint.bp1_5_29)={plate} v(xdut.xint.bp1_5_30)={plate} v(xdut.xint.bp1_5_31)={plate}
-+ v(xdut.xint.bp2_5_0)={plate} v(xdut.xint.bp2_5_1)={plate} v(xdut.xint.bp2_5_2)={plate} v(xdut.xint.bp2_5_3)={plate}
-+ v(xdut.xint.bp2_5_4)={plate} v(xdut.xint.bp2_5_5)={plate} v(xdut.xint.bp2_5_6)={plate} v(xdut.xint.bp2_5_7)={plate}
-+ v(xdut.xint.bp2_5_8)={plate} v(xdut.xint.bp2_5_9)={plate} v(xdut.xint.bp2_5_10)={plate} v(xdut.xint.bp2_5_11)={plate}
-+ v(xdut.xint.bp2_5_12)={plate} v(xdut.xint.bp2_5_13)={plate} v(xdut.xint.bp2_5_14)={plate} v(xdut.xint.bp2_5_15)={plate}
-+ v(xdut.xint.bp2_5_16)={plate} v(xdut.xint.bp2_5_17)={plate} v(xdut.xint.bp2_5_18)={plate} v(xdut.xint.bp2_5_19)={plate}
-+ v(xdut.xint.bp2_5_20)={plate} v(xdut.xint.bp2_5_21)={plate} v(xdut.xint.bp2_5_22)={plate} v(xdut.xint.bp2_5_23)={plate}
-+ v(xdut.xint.bp2_5_24)={plate} v(xdut.xint.bp2_5_25)={plate} v(xdut.xint.bp2_5_26)={plate} v(xdut.xint.bp2_5_27)={plate}
-+ v(xdut.xint.bp2_5_28)={plate} v(xdut.xint.bp2_5_29)={plate} v(xdut.xint.bp2_5_30)={plate} v(xdut.xint.bp2_5_31)={plate}
-
 .control
 set num_threads=1
 option klu
 save v(out) v(xdut.v1) v(xdut.v2) v(xdut.vm)
-tran 5n 30u 0 5n
+tran 5n 35u 0 5n
 
 * the times of the .param line, and the middle of the rising edge
-let t_code    = 3e-6
-let t_rise    = 5e-6
+let t_code    = 9e-6
+let t_rise    = 11e-6
 let t_release = t_rise + 1e-9
-let t_end     = 30e-6
+let t_end     = 35e-6
 
 * ==============================================================================
 * Code change while held

@@ -208,3 +208,42 @@ release.
 VM sits 0.4 to 0.6 mV below VMID, on top of the divider's share. The divider
 is now one unit over 203 units, so VH lies VM/204 below VM and the hold gave
 -4.85, -4.90 and -4.90 mV (tt, slow, fast) on the schematic.
+
+17. Follower margins and frequency after extraction
+===================================================
+
+The first extracted int_pair carried about 620 fF of wiring on each state and
+80 to 134 fF on the integrators' X nodes, against estimates of 150 and 20 fF.
+Every frequency fell by 9 to 11 %, so slow trimmed at code 2, and the in-place
+loops fell to 41 degrees (integrator 2, slow) and 43 degrees (S1, tt). A larger
+zero resistor in the CCII+ made the integrators worse (31 degrees at slow),
+because the lower zero pushed the crossover up. The CCII+ compensation
+capacitor went from 17 to 22 um, which held every loop at 49 degrees or more,
+and the resistor unit went from L = 13.85 to 12.72 um to centre the trim
+again. The larger capacitor doubles the integrators' phase at 1 MHz, which
+raises A/E most at the fast corner.
+
+18. Clip current from units of one size
+=======================================
+
+The Ic divider's outputs were units 5.5 times longer than the diode side's.
+They are now the diode side's own unit, and the divider is fed by a series
+stack of input units. Six units in series gave 0.36 uA instead of a sixth of
+2.5 uA, because the upper units' sources sit above the bulk, so Ic at code 4
+fell by 19 % and the amplitude trim would have run to its end. Five units give
+0.43 uA, and Ic at code 4 is 0.44 uA. The bias bench shows the law
+(23 + k)/(30 - k) within 0.14 % at tt and within 0.6 % at fast and 70 C, where
+the off switches leak 3 to 4 % of a 14 nA unit. The trim's step table is that
+law.
+
+19. Clip levels of the two clipping sections
+============================================
+
+The conductor bench first placed each breakpoint where a section's
+conductance had fallen to half, which measured how softly each driver turns
+off and gave clip-level ratios of 0.97 to 1.06. It now reads the X swing
+across each Rc at the ends of the sweep, as osc does. The reference cascode of
+clip_sink was one W = 2 um device against sink fingers of 0.5 um, so reference
+and sink saw different Vds; it is now 0.5 um. The clip levels then match within
+0.2 % at tt, but S3 still clips 5 % higher than S2 at fast, which stands open
+in signoff/pending.

@@ -11,7 +11,7 @@ set unit_size      4.8               ;# bank MIM unit, square
 set fixed_units    55                ;# per bank
 set bits           6
 set res_length     12.72             ;# res_high_po_1p41 unit of the resistor array
-set res_counts     {r1 10 r2 10 rn1 26 rc2 13 rc3 13}  ;# units a string
+set res_counts     {r1 10 r2 10 rn1 27 rc2 13 rc3 13}  ;# units a string
 set res_strings    {rc2 2 rc3 2}     ;# parallel strings, one unless listed
 set div_length     3.4               ;# res_high_po_1p41 unit of the hold divider
 set div_bottom     203
@@ -26,9 +26,14 @@ set device_gap     1.8               ;# ring to ring, clears the n-well spacing
 set margin         1.5               ;# channel to device row, clears a MIM's metal3
 set line_pitch     0.5               ;# bank gate lines
 
-set ports {vdd vss vm v1 v2 en ft5 ft4 ft3 ft2 ft1 ft0 ib1 it1 ib2 it2 vcn vcp
-           rn1 rc2 rc3 x1 xs1 x2 xs2}
-set wide  {vdd vss vm v1 v2}
+set ports       {vdd vss vm v1 v2 en ft5 ft4 ft3 ft2 ft1 ft0 ib1 it1 ib2 it2 vcn vcp
+                 rn1 rc2 rc3 x1 xs1 x2 xs2}
+set wide        {vdd vss vm v1 v2}
+
+# nets off the spines, and inner nets of each integrator
+set local       {x1 xs1 x2 xs2 rn1 rc2 rc3}
+set local_inner {nb tail px pz sx sz}
+set track_inner {ng nd nz}
 
 # ==============================================================================
 # Drawing procs
@@ -61,6 +66,16 @@ proc via {level x y} {
 proc stack {x y from to} {
     if {$from < 3 && $to > 3} { rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] }
     for {set level $from} {$level < $to} {incr level} { via $level $x $y }
+}
+
+# Width of a row of devices, gaps included
+proc span {specs} {
+    set width [expr {-$::device_gap}]
+    foreach spec $specs {
+        lassign [extent [make_device $spec]] x0 - x1 -
+        set width [expr {$width + $x1 - $x0 + $::device_gap}]
+    }
+    return $width
 }
 
 proc place {cell x y} {
@@ -137,12 +152,13 @@ proc pin {net shape end} {
 # Spines and channels
 # ==============================================================================
 
-# Every net has one vertical metal4 spine at the left. Channel tracks on metal3
-# run from the spine to their terminals, which drop to them on metal2, or on
-# metal4 from a MIM plate.
+# Every net that is not wired locally has one vertical metal4 spine at the
+# left. Channel tracks on metal3 run from the spine to their terminals, which
+# drop to them on metal2, or on metal4 from a MIM plate.
 proc spines {nets} {
     set x 0.4
     foreach net $nets {
+        if {[local_net $net] ne ""} continue
         set width [expr {$net in $::wide ? 2.0 : 0.4}]
         set ::spine($net) [expr {$x + $width / 2}]
         set ::spine_width($net) $width
@@ -169,6 +185,94 @@ proc draw_spines {} {
     }
 }
 
+# ==============================================================================
+# Local wiring
+# ==============================================================================
+
+# Nets with no spine. Most run on minimum metal4 from terminal to terminal.
+# The track nets keep metal3 on their own tracks, joined by one metal4
+# vertical. Nothing checks that a vertical misses the metal4 runs, so a
+# crossing shows up only as a short in LVS.
+proc local_net {net} {
+    if {$net in $::local} { return m4 }
+    if {![regexp {^i[12]_(\S+)$} $net -> inner]} { return "" }
+    if {$inner in $::local_inner} { return m4 }
+    if {$inner in $::track_inner} { return m3 }
+    return ""
+}
+
+proc run_length {points x} {
+    set length 0
+    foreach point $points { set length [expr {$length + abs([lindex $point 0] - $x)}] }
+    return $length
+}
+
+# A metal4 net rises at its first terminal, for an X net the cascode drain in
+# the NMOS row. R1 and R2 end at opposite sides of the resistor array, so x1
+# would run longer than x2. Its vertical is moved towards the middle terminal
+# until both horizontal runs are equal.
+proc local_verticals {} {
+    foreach net [array names ::local_points] {
+        set ::vertical($net) [lindex $::local_points($net) 0 0]
+    }
+
+    # track nets rise at the rightmost terminal of their top channel
+    foreach net [array names ::local_points] {
+        if {[local_net $net] ne "m3"} continue
+        set top [lindex [lsort -real -index 1 $::local_points($net)] end 1]
+        set xs {}
+        foreach point $::local_points($net) { if {[lindex $point 1] == $top} { lappend xs [lindex $point 0] } }
+        set ::vertical($net) [tcl::mathfunc::max {*}$xs]
+    }
+
+    set runs {}
+    foreach net {x1 x2} { lappend runs [run_length $::local_points($net) $::vertical($net)] }
+    set target [tcl::mathfunc::min {*}$runs]
+    foreach net {x1 x2} {
+        set points $::local_points($net)
+        set far $::vertical($net)
+        set near [lindex [lsort -real -index 0 $points] [expr {[llength $points] / 2}] 0]
+        if {[run_length $points $far] - $target < 0.01} continue
+        for {set step 0} {$step < 40} {incr step} {
+            set middle [expr {($far + $near) / 2}]
+            if {[run_length $points $middle] > $target} { set far $middle } else { set near $middle }
+        }
+        set ::vertical($net) [expr {round($near * 200) / 200.0}]
+    }
+}
+
+proc draw_local {} {
+    local_verticals
+    set half 0.15
+    foreach net [array names ::local_points] {
+        set x $::vertical($net)
+        set ys {}
+        foreach point $::local_points($net) {
+            lassign $point px py
+            if {[local_net $net] eq "m4"} {
+                rect m4 $px [expr {$py - $half}] $x [expr {$py + $half}]
+            } else {
+                rect m3 $px [expr {$py - 0.2}] $x [expr {$py + 0.2}]
+            }
+            if {$py ni $ys} { lappend ys $py }
+        }
+        if {[local_net $net] eq "m3"} {
+            foreach y $ys {
+                rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+                via 3 $x $y
+            }
+        }
+        set ys [lsort -real $ys]
+        if {[lindex $ys end] > [lindex $ys 0]} {
+            rect m4 [expr {$x - $half}] [expr {[lindex $ys 0] - $half}] [expr {$x + $half}] [expr {[lindex $ys end] + $half}]
+        }
+        if {$net in $::ports} {
+            rect m4 [expr {$x - 0.25}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + 0.25}] [expr {[lindex $ys 0] + 0.25}]
+            label $net c metal4
+        }
+    }
+}
+
 proc nets_of {terms} {
     set nets {}
     foreach term $terms { if {[lindex $term 0] ni $nets} { lappend nets [lindex $term 0] } }
@@ -178,12 +282,16 @@ proc nets_of {terms} {
 proc net_count {terms} { llength [nets_of $terms] }
 
 # Tracks from base upwards, one a net in order of first use. Returns the top.
+# A local net has no run to a spine. On metal4 it stacks up at each terminal,
+# where its own wiring joins them.
 proc channel {base terms} {
     set nets [nets_of $terms]
     set index 0
     foreach net $nets {
         set y [expr {$base + ($index + 0.5) * $::track}]
-        set reach $::spine($net)
+        set style [local_net $net]
+        set local [expr {$style ne ""}]
+        set reach [expr {$local ? 0 : $::spine($net)}]
         foreach term $terms {
             lassign $term name x from layer
             if {$name ne $net} continue
@@ -198,7 +306,12 @@ proc channel {base terms} {
                 via 1 $x $from
                 via 2 $x $y
             }
+            if {$local} {
+                if {$style eq "m4"} { stack $x $y 2 4 }
+                lappend ::local_points($net) [list $x $y]
+            }
         }
+        if {$local} { incr index; continue }
         rect m3 [expr {$::spine($net) - 0.2}] [expr {$y - 0.2}] [expr {$reach + 0.2}] [expr {$y + 0.2}]
         via 3 $::spine($net) $y
         touch $net $y
@@ -259,12 +372,18 @@ proc device_pins {spec cell x y} {
 }
 
 # Devices left to right from x, bottoms aligned, with a channel below for
-# sources, drains and bodies and one above for gates. Returns the top.
+# sources, drains and bodies and one above for gates. A spec {at OFFSET}
+# moves the next device to that offset from x. Returns the top.
 proc row {base x specs} {
     set placed {}
     set down {}
     set height 0
+    set start $x
     foreach spec $specs {
+        if {[lindex $spec 0] eq "at"} {
+            set x [expr {$start + [lindex $spec 1]}]
+            continue
+        }
         set cell [make_device $spec]
         lassign [extent $cell] x0 y0 x1 y1
         lappend placed [list $spec $cell [expr {$x - $x0}] [expr {-$y0}]]
@@ -466,14 +585,14 @@ proc strings_of {name} {
 }
 
 # Slots of each string of a resistor. A single string runs left to right. Two
-# strings take one half each, both starting at the outer end, so the pair is
-# mirrored about the array centre.
+# strings take one half each, both starting at the centre, so the pair is
+# mirrored about the array centre and its start node stays short.
 proc string_slots {slots name} {
     set units [lsearch -all $slots $name]
     switch [strings_of $name] {
         1 { return [list $units] }
         2 { set half [expr {[llength $units] / 2}]
-            return [list [lrange $units 0 $half-1] [lreverse [lrange $units $half end]]] }
+            return [list [lreverse [lrange $units 0 $half-1]] [lrange $units $half end]] }
     }
     error "resistor array: $name has more than two strings"
 }
@@ -547,7 +666,8 @@ proc resistor_array {base x} {
     set slots [res_plan]
     set cell [generate res_high_po_1p41 l $::res_length nx [llength $slots] viagl 100 viagr 100]
     lassign [extent $cell] x0 y0 x1 y1
-    set names [dict keys $::res_counts]
+    # rn1 takes the track between the clip nodes, to keep their long runs apart
+    set names {r1 r2 rc2 rn1 rc3}
     set ends {r1 {x1 vm} r2 {v1 x2} rn1 {rn1 vm} rc2 {rc2 vm} rc3 {rc3 vm}}
 
     # a trial pass at the same origin counts the nets below, to size the channel
@@ -699,7 +819,7 @@ set y [row 0 $left $nmos]
 set y [row $y $left $pmos]
 
 # integrators, both alike and sized as the ccii leaf: pair ABBA between the tail
-# halves, mirrors side by side
+# halves, mirrors side by side, the second at the same pitch in every row
 set nmos {}
 set pmos {}
 set passive {}
@@ -715,7 +835,11 @@ foreach tag {i1 i2} y_in {v2 vm} x {x1 x2} xs {xs1 xs2} z {v1 v2} ib {ib1 ib2} i
     lappend pmos [list mos pfet_01v8_lvt 8 1 $nd $nd vdd vdd] [list mos pfet_01v8_lvt 8 1 $ng $nd vdd vdd] \
                  [list mos pfet_01v8_lvt 24 3 $px $ng vdd vdd] [list mos pfet_01v8_lvt 24 3 $pz $ng vdd vdd] \
                  [list mos pfet_01v8_lvt 8 0.5 $x vcp $px vdd] [list mos pfet_01v8_lvt 8 0.5 $z vcp $pz vdd]
-    lappend passive [list res 28.6 $ng $nz] [list mim 22 22 vdd $nz]
+    lappend passive [list res 28.6 $ng $nz] [list mim 19 19 vdd $nz]
+    if {$tag eq "i1"} {
+        set pitch [expr {[span $nmos] + $device_gap}]
+        foreach list {nmos pmos passive} { lappend $list [list at $pitch] }
+    }
 }
 set y [row $y $left $nmos]
 set y [row $y $left $pmos]
@@ -729,6 +853,7 @@ set y [divider $y $left]
 set y [bank_array $left [expr {$y + 5.0}]]
 
 draw_spines
+draw_local
 writeall force
 gds write int_pair.gds
 quit -noprompt

@@ -47,6 +47,8 @@ def test_sine_with_third_harmonic(sign):
     assert found.level == pytest.approx(MIDRAIL, abs=1e-5)
     assert found.fundamental == pytest.approx(0.25, rel=1e-4)
     assert found.thd_dbc == pytest.approx(-30, abs=0.1)
+    assert found.h3_dbc == pytest.approx(-30, abs=0.1)
+    assert found.h2_dbc < -70
 
     dense = np.linspace(0, 1e-6, 100001)
     swing = sine(dense, 1.0e6, 0.25, [(3, -30, 40)])
@@ -64,7 +66,10 @@ def test_thd_sums_every_harmonic_up_to_the_ninth():
     time = record(16e-6)
     out = sine(time, 0.98e6, 0.1, [(2, -40, 10), (5, -36, 70), (9, -42, 0), (11, -20, 0)])
     expected = 10 * math.log10(10 ** -4 + 10 ** -3.6 + 10 ** -4.2)
-    assert tone(time, out).thd_dbc == pytest.approx(expected, abs=0.05)
+    found = tone(time, out)
+    assert found.thd_dbc == pytest.approx(expected, abs=0.05)
+    assert found.h2_dbc == pytest.approx(-40, abs=0.05)
+    assert found.h3_dbc < -70
 
 
 def test_pure_sine_has_low_thd():

@@ -86,17 +86,23 @@ def test_retry_stops_at_the_ends():
 
 def test_table_is_geometric_about_code_four():
     assert ATRIM_TABLE[4] == 1.0
-    assert ATRIM_TABLE[5] / ATRIM_TABLE[4] == pytest.approx(1.0775)
-    assert ATRIM_TABLE[0] == pytest.approx(1.0775 ** -4)
+    assert ATRIM_TABLE[5] / ATRIM_TABLE[4] == pytest.approx((28 / 25) / (27 / 26))
+    assert ATRIM_TABLE[0] == pytest.approx((23 / 30) / (27 / 26))
+    assert ATRIM_TABLE[7] == pytest.approx((30 / 23) / (27 / 26))
 
 
-@pytest.mark.parametrize("peak, code", [(0.25, 4), (0.25 / 1.0775 ** 2, 6), (0.25 * 1.0775, 3),
-                                        (0.25 / 1.0775 ** 3, 7), (0.25 * 1.0775 ** 4, 0), (0.22, 6), (0.28, 2)])
+TABLE = ATRIM_TABLE
+BEYOND_TOP = TABLE[7] + 0.6 * (TABLE[7] - TABLE[6])
+BEYOND_BOTTOM = TABLE[0] - 0.6 * (TABLE[1] - TABLE[0])
+
+
+@pytest.mark.parametrize("peak, code", [(0.25, 4), (0.25 / TABLE[6], 6), (0.25 / TABLE[3], 3),
+                                        (0.25 / TABLE[7], 7), (0.25 / TABLE[0], 0), (0.22, 6), (0.285, 2)])
 def test_amplitude_code(peak, code):
     assert atrim_code(peak) == code
 
 
-@pytest.mark.parametrize("peak", [0.25 / 1.0775 ** 3.6, 0.15, 0.25 * 1.0775 ** 4.6, 0.4])
+@pytest.mark.parametrize("peak", [0.25 / BEYOND_TOP, 0.15, 0.25 / BEYOND_BOTTOM, 0.4])
 def test_amplitude_outside_the_trim_range_raises(peak):
     with pytest.raises(TrimRangeError):
         atrim_code(peak)
@@ -159,7 +165,7 @@ def test_amplitude_after_frequency():
     result = production_trim(measure, RATIO)
     assert result.atrim == 6
     assert runs[-1] == (result.ftrim, 6)
-    assert result.peak == pytest.approx(0.22 * 1.0775 ** 2)
+    assert result.peak == pytest.approx(0.22 * ATRIM_TABLE[6])
 
 
 def test_frequency_verified_again_after_amplitude():

@@ -18,7 +18,7 @@ BITS = 6
 # resistor array, units of res_high_po_1p41 L=12.72 (about 3.21 kOhm), f(32) set so slow and fast trim inside the range
 # RN1 and Rc are set from the in-place slopes, so they carry the sections' gain and the loop's excess phase.
 RES_DEVICE, RES_L = "res_high_po_1p41", 12.72
-R_UNITS = {"r1": 10, "r2": 10, "rn1": 26, "rc2": 13, "rc3": 13}
+R_UNITS = {"r1": 10, "r2": 10, "rn1": 27, "rc2": 13, "rc3": 13}
 
 # Each clipping section's X stage runs at 4 Ic into Rc/4, two parallel strings
 # of 13 units, so E = Ic Rc and the section's conductance stay those of Rc.
@@ -85,7 +85,7 @@ def netlist():
     ]
     out += series("r1", "x1", "vm", R_UNITS["r1"], RES_L, "R1 sets the first time constant")
     out += series("r2", "v1", "x2", R_UNITS["r2"], RES_L, "R2 equal to R1, loads V1 with G0")
-    out += series("rn1", "rn1", "vm", R_UNITS["rn1"], RES_L, "RN1 of section S1, 0.385 G0 drawn, set from sigma/omega and A/E in place")
+    out += series("rn1", "rn1", "vm", R_UNITS["rn1"], RES_L, "RN1 of section S1, 0.37 G0 drawn, set from sigma/omega and A/E in place")
     for string in range(R_STRINGS["rc2"]):
         out += series(f"rc2{'ab'[string]}", "rc2", "vm", R_UNITS["rc2"], RES_L, "Rc/4 of section S2 with its twin")
     for string in range(R_STRINGS["rc3"]):

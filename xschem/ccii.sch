@@ -106,7 +106,7 @@ T {two of two} 490 145 0 0 0.2 0.2 {}
 N 680 -220 680 -190 {lab=nz}
 N 680 -130 680 -100 {lab=ng}
 C {lab_wire.sym} 680 -205 3 0 {name=l13 lab=nz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -250 0 0 {name=CC W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -250 0 0 {name=CC W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {with the M5 and M7 gates sets the
 dominant pole at ng, X stage gain
 into R is only about 3} 780 -300 0 0 0.2 0.2 {}

@@ -130,11 +130,11 @@ N 1300 170 1300 90 {lab=ib}
 N 1300 90 1320 90 {lab=ib}
 C {lab_pin.sym} 820 -60 0 0 {name=l15 lab=ib}
 C {lab_wire.sym} 820 45 3 0 {name=l16 lab=nb}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MBC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MBC W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 0 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=vcn}
-T {low-voltage cascode,
-reference at the sink Vds} 790 -55 0 1 0.2 0.2 {}
+T {low-voltage cascode at the density
+of the sink fingers, same Vds} 790 -55 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 90 0 1 {name=MB W=0.6 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 90 0 0 {name=l19 lab=vss}
 T {one nfet unit near moderate

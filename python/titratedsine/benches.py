@@ -119,7 +119,7 @@ def held_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
     startup = startup_time(time, out, HELD_ENABLE + EDGE / 2, final.level, final.peak)
 
     return {"drift_pct": 100 * (final.frequency / result.frequency - 1), "amplitude_mv": final.peak * 1e3,
-            "thd_dbc": final.thd_dbc, "startup_us": startup * 1e6}
+            "thd_dbc": final.thd_dbc, "h2_dbc": final.h2_dbc, "h3_dbc": final.h3_dbc, "startup_us": startup * 1e6}
 
 
 # ==============================================================================

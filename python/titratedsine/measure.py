@@ -46,6 +46,8 @@ class Tone:
     peak: float             # V, half the peak-to-peak
     fundamental: float      # V, magnitude at the frequency
     thd_dbc: float
+    h2_dbc: float           # second harmonic against the fundamental
+    h3_dbc: float
 
 
 # ==============================================================================
@@ -179,13 +181,22 @@ def thd_dbc(magnitudes):
     return 10 * math.log10(power / fundamental ** 2)
 
 
+def harmonic_dbc(magnitudes, order):
+    if magnitudes[0] <= 0:
+        raise MeasurementError("no fundamental")
+    if magnitudes[order - 1] <= 0:
+        return -math.inf
+    return 20 * math.log10(magnitudes[order - 1] / magnitudes[0])
+
+
 def tone(time, signal, periods=PERIODS, highest=HIGHEST_HARMONIC, smallest_peak=SMALLEST_PEAK):
     """Frequency, peak, fundamental and THD over the last whole periods."""
     time, signal = _samples(time, signal)
     found = cycles(time, signal, periods, smallest_peak)
     magnitudes = harmonics(time, signal, found, highest)
     return Tone(frequency=found.frequency, spread_pct=found.spread_pct, level=found.level,
-                peak=peak(time, signal, found), fundamental=float(magnitudes[0]), thd_dbc=thd_dbc(magnitudes))
+                peak=peak(time, signal, found), fundamental=float(magnitudes[0]), thd_dbc=thd_dbc(magnitudes),
+                h2_dbc=harmonic_dbc(magnitudes, 2), h3_dbc=harmonic_dbc(magnitudes, 3))
 
 
 def peak_change(time, signal, periods=PERIODS):

@@ -9,12 +9,14 @@ from .measure import closest
 
 TARGET_HZ        = 1.0e6
 TARGET_PEAK      = 0.250    # V, at OUT
-BANK_RATIO       = 99       # C(32)/dC of each frequency bank in the loop, fitted from the osc runs
+BANK_RATIO       = 103      # C(32)/dC of each frequency bank in the loop, fitted from osc on the extracted core
 FTRIM_MID        = 32
 FTRIM_CODES      = 64
 ATRIM_NOMINAL    = 4
-ATRIM_STEP       = 1.0775   # ratio of Ic between adjacent codes, design value
-ATRIM_TABLE      = tuple(ATRIM_STEP ** (code - ATRIM_NOMINAL) for code in range(8))
+# Ic of the bias block's divider, (23 + k)/(30 - k) units of one size, against
+# the nominal code; the bias bench shows the law within 0.6 % at every corner.
+ATRIM_TABLE      = tuple((23 + code) * (30 - ATRIM_NOMINAL) / ((30 - code) * (23 + ATRIM_NOMINAL))
+                         for code in range(8))
 
 
 class TrimRangeError(ValueError):
