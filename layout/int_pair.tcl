@@ -10,7 +10,7 @@
 set unit_size      4.8               ;# bank MIM unit, square
 set fixed_units    55                ;# per bank
 set bits           6
-set res_length     12.72             ;# res_high_po_1p41 unit of the resistor array
+set res_length     12.94             ;# res_high_po_1p41 unit of the resistor array
 set res_counts     {r1 10 r2 10 rn1 27 rc2 13 rc3 13}  ;# units a string
 set res_strings    {rc2 2 rc3 2}     ;# parallel strings, one unless listed
 set div_length     3.4               ;# res_high_po_1p41 unit of the hold divider
@@ -34,6 +34,11 @@ set wide        {vdd vss vm v1 v2}
 set local       {x1 xs1 x2 xs2 rn1 rc2 rc3}
 set local_inner {nb tail px pz sx sz}
 set track_inner {ng nd nz}
+
+# The hold gate lines join the enable buffer beside the hold gates, on their
+# own tracks, and get no spine. A spine beside vh coupled the EN edge into
+# the held node.
+set enable_lines {en_n en_p}
 
 # ==============================================================================
 # Drawing procs
@@ -195,6 +200,7 @@ proc draw_spines {} {
 # crossing shows up only as a short in LVS.
 proc local_net {net} {
     if {$net in $::local} { return m4 }
+    if {$net in $::enable_lines} { return m3 }
     if {![regexp {^i[12]_(\S+)$} $net -> inner]} { return "" }
     if {$inner in $::local_inner} { return m4 }
     if {$inner in $::track_inner} { return m3 }
@@ -216,9 +222,10 @@ proc local_verticals {} {
         set ::vertical($net) [lindex $::local_points($net) 0 0]
     }
 
-    # track nets rise at the rightmost terminal of their top channel
+    # track nets rise at the rightmost terminal of their top channel, the
+    # enable lines at their driver's drain, clear of the hold gate wiring
     foreach net [array names ::local_points] {
-        if {[local_net $net] ne "m3"} continue
+        if {[local_net $net] ne "m3" || $net in $::enable_lines} continue
         set top [lindex [lsort -real -index 1 $::local_points($net)] end 1]
         set xs {}
         foreach point $::local_points($net) { if {[lindex $point 1] == $top} { lappend xs [lindex $point 0] } }
@@ -800,21 +807,20 @@ snap internal
 load int_pair
 
 set inner {nb tail ng nd px sx pz sz nz}
-set nets [concat $::ports {g0 g1 g2 g3 g4 g5 ftn0 ftn1 ftn2 ftn3 ftn4 ftn5 en_n en_p vh v2h}]
+# en spine between the static trim lines, away from the state spines
+set nets [concat [lsearch -all -inline -not -exact $::ports en] {g0 g1 g2 g3 g4 g5 en ftn0 ftn1 ftn2 ftn3 ftn4 ftn5 vh v2h}]
 foreach tag {i1 i2} { foreach net $inner { lappend nets ${tag}_$net } }
 set left [expr {[spines $nets] + 2.0}]
 
-# bit drivers, enable buffer and hold gates
-set nmos {}
-set pmos {}
+# hold gates, enable buffer and bit drivers
+set nmos {{mos nfet_01v8_lvt 4 0.15 v1 en_n vh vss} {mos nfet_01v8_lvt 4 0.15 v2 en_n v2h vss}}
+set pmos {{mos pfet_01v8_lvt 4 0.35 v1 en_p vh vdd} {mos pfet_01v8_lvt 4 0.35 v2 en_p v2h vdd}}
+lappend nmos {mos nfet_01v8 0.84 0.15 en_n en vss vss} {mos nfet_01v8 0.84 0.15 en_p en_n vss vss}
+lappend pmos {mos pfet_01v8 1.68 0.15 en_n en vdd vdd} {mos pfet_01v8 1.68 0.15 en_p en_n vdd vdd}
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend nmos [list mos nfet_01v8 0.84 0.15 ftn$bit ft$bit vss vss] [list mos nfet_01v8 0.84 0.15 g$bit ftn$bit vss vss]
     lappend pmos [list mos pfet_01v8 1.68 0.15 ftn$bit ft$bit vdd vdd] [list mos pfet_01v8 1.68 0.15 g$bit ftn$bit vdd vdd]
 }
-lappend nmos {mos nfet_01v8 0.84 0.15 en_n en vss vss} {mos nfet_01v8 0.84 0.15 en_p en_n vss vss}
-lappend pmos {mos pfet_01v8 1.68 0.15 en_n en vdd vdd} {mos pfet_01v8 1.68 0.15 en_p en_n vdd vdd}
-lappend nmos {mos nfet_01v8_lvt 4 0.15 v1 en_n vh vss} {mos nfet_01v8_lvt 4 0.15 v2 en_n v2h vss}
-lappend pmos {mos pfet_01v8_lvt 4 0.35 v1 en_p vh vdd} {mos pfet_01v8_lvt 4 0.35 v2 en_p v2h vdd}
 set y [row 0 $left $nmos]
 set y [row $y $left $pmos]
 

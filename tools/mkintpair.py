@@ -15,9 +15,9 @@ UNIT_W, UNIT_L = 4.8, 4.8       # about 49 fF a unit
 FIXED_UNITS = 55                # C(0)/dC near 71 with the node's own capacitance and the off-unit residual
 BITS = 6
 
-# resistor array, units of res_high_po_1p41 L=12.72 (about 3.21 kOhm), f(32) set so slow and fast trim inside the range
+# resistor array, units of res_high_po_1p41 L=12.94 (about 3.26 kOhm), f(32) set so slow and fast trim inside the range
 # RN1 and Rc are set from the in-place slopes, so they carry the sections' gain and the loop's excess phase.
-RES_DEVICE, RES_L = "res_high_po_1p41", 12.72
+RES_DEVICE, RES_L = "res_high_po_1p41", 12.94
 R_UNITS = {"r1": 10, "r2": 10, "rn1": 27, "rc2": 13, "rc3": 13}
 
 # Each clipping section's X stage runs at 4 Ic into Rc/4, two parallel strings

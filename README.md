@@ -33,21 +33,30 @@ VMID ---[midrail follower]---> VM               IBIAS ---[bias]---> CCII+ curren
 FTRIM[5:0] switches both capacitor banks alike.
 ```
 
-The blocks below are each one file.
+The blocks below are each one file. Each leaf is drawn in xschem, and its
+netlist is made by `make netlists`.
 
 | Block | Source | Contents |
 |---|---|---|
-| ccii | xschem/ccii.sch | class-A CCII+, nfet_01v8_lvt pair, PMOS X driver, cascoded Z |
-| ccii_nx | xschem/ccii_nx.sch | CCII+ with an NMOS X driver against Ic, so it clips X sourcing (S3) |
-| midrail | xschem/midrail.sch | midrail follower, the CCII+ voltage path with a short X driver and no Z |
-| bias | xschem/bias.sch | cascoded mirrors from IBIAS, Ic with its ATRIM ratio divider |
+| ccii | xschem/ccii.sch | class-A CCII+, nfet_01v8_lvt pair, PMOS X driver, cascoded Z; both integrators and S1 |
+| clip_sink | xschem/clip_sink.sch | S2: CCII+ with its X stage at 4 Ic into Rc/4 and a 1:4 Z copy, X sinking clipped |
+| clip_source | xschem/clip_source.sch | S3: the same pair and density, NMOS X driver against a 4 Ic source, X sourcing clipped |
+| midrail | xschem/midrail.sch | core midrail follower, the CCII+ voltage path with a short X driver and no Z |
+| midrail_buffer | xschem/midrail_buffer.sch | the buffer's midrail follower, as midrail with a larger compensation capacitor for its light load |
+| bias | xschem/bias.sch | cascoded mirrors from IBIAS, Ic from a divider of units of one size with its ATRIM bits |
 | trim_switch | xschem/trim_switch.sch | switch at one bank unit's bottom plate |
 | out_buffer | xschem/out_buffer.sch | two-stage Miller amplifier, gain 2.5 by res_high_po, class-A output |
-| int_pair | spice/int_pair.spice | both integrators, both 6-bit banks, hold and the resistor array (typed out by tools/mkintpair.py) |
-| conductor | spice/conductor.spice | sections S1, S2 and S3 |
+| int_pair | spice/int_pair.spice, layout/int_pair.tcl | both integrators, both 6-bit banks, hold gates and divider, and the resistor array (netlist typed out by tools/mkintpair.py); the drawn core |
+| conductor | spice/conductor.spice | sections S1, S2 and S3, each with its own Z and X sense pins |
 | titratedsine | spice/titratedsine.spice | top level with both midrail followers, bias, int_pair, conductor and buffer |
 
-Each leaf is drawn in xschem, and its netlist is made by `make netlists`.
+int_pair is drawn by one Magic script with the kit's device generators (`make
+layout`). Both banks share one common-centroid array of 4.8 um MIM units in a
+ring of dummies, R1, R2, RN1, Rc2 and Rc3 share one interdigitated array of
+res_high_po_1p41 units with dummies, and the two integrators are drawn alike.
+Every bench of the macro simulates int_pair from its extracted layout.
+
+![int_pair layout](doc/int_pair_layout.png)
 
 ## 2. Results
 
@@ -124,6 +133,7 @@ The project needs the following tools.
 | signoff | the project's sign-off command, which runs every bench at every corner and judges the rows |
 | ngspice 45 | every simulation |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
+| Magic, Netgen, KLayout | the int_pair layout, its extraction, DRC and LVS, and the layout picture |
 | sky130A in $PDK_ROOT | device models (libs.tech/combined) |
 | Python 3.11 or later, NumPy, pytest | product code and its tests |
 
