@@ -91,5 +91,5 @@ clean:
 	rm -rf build
 
 # Plots of the datasheet, from two runs at tt. Not part of the test command.
-plots: all
+plots: all extracted
 	PYTHONPATH=python $(PYTHON) tools/plot_osc.py

@@ -247,3 +247,24 @@ clip_sink was one W = 2 um device against sink fingers of 0.5 um, so reference
 and sink saw different Vds; it is now 0.5 um. The clip levels then match within
 0.2 % at tt, but S3 still clips 5 % higher than S2 at fast, which stands open
 in signoff/pending.
+
+20. Enable edge coupled into the held states
+============================================
+
+On the first extracted int_pair, the release step was -3.6 mV on V1 and
++2.1 mV on V2, against 0.5 mV. The gate line of the hold PMOS ran beside the
+divider tap VH for the height of the cell (16.5 fF), and the EN input ran
+beside V2 (3.6 fF), so the enable edge itself stepped both states. The gate
+lines are now short local wires off the state and tap tracks, and EN runs
+between static trim lines. Every coupling from en, en_n and en_p into v1, v2,
+vh and v2h is now 0.16 fF or less, and the release step is -0.22 and -0.32 mV
+at tt and -0.34 and -0.36 mV at fast.
+
+21. Floating plates on the extracted bank
+=========================================
+
+The retrim bench preset the off units' bottom plates by name. The units of a
+bit are interchangeable, so the extracted netlist keeps no such names. The
+bench now ramps the supplies with EN low at code 31, so the plates are coupled
+up with V1 as in a part, runs the macro, and only then changes the code with
+EN low.

@@ -100,3 +100,31 @@ to swap, but none had swapped. The table below gives the result.
 
 On the drawn leaves, ``signoff sim signoff/titratedsine.toml hold --corner
 tt``, which uses all six, gave an offset_mv of -5.62.
+
+The two clipping leaves drawn later, clip_sink (19 devices) and clip_source
+(26 devices), were compared the same way with the netlists they were drawn
+from, with no difference but the junction perimeters of each input pair, where
+the source netlist carried a wrong value and the drawn expressions are kept.
+
+5. THD stretch attempts
+=======================
+
+The stretch row asks for -40 dBc at OUT after trim. Three states of the design
+were measured with ``signoff sim signoff/titratedsine.toml held --corner
+fast``, the corner with the highest THD. None of them held sigma/omega near
+0.07 at every corner, which the stretch needs, so none was a targeted attempt
+at it. The table below gives the figures at the four supply and temperature
+points of the fast corner.
+
++---+---------------------------------------------+------------------+-----------------+
+| # | Design                                      | THD (dBc)        | H2 at OUT (dBc) |
++===+=============================================+==================+=================+
+| 1 | clipping sections at 4 Ic, schematic        | -37.6 to -39.4   | not measured    |
++---+---------------------------------------------+------------------+-----------------+
+| 2 | first extracted int_pair, 22 um compensation| -35.3 to -39.3   | -35.9 to -42.0  |
++---+---------------------------------------------+------------------+-----------------+
+| 3 | short X wiring, 19 um compensation, RN1 27  | -36.8 to -38.7   | -38.0 to -41.3  |
++---+---------------------------------------------+------------------+-----------------+
+
+The second harmonic leads at 70 C in every state, so the stretch waits for the
+clip levels and outer slopes of S2 and S3 to match within 2 %.

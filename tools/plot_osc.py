@@ -29,7 +29,7 @@ OUTSIDE = 0.15      # V, on both states
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ftrim", type=int, default=22)
+    parser.add_argument("--ftrim", type=int, default=26)
     parser.add_argument("--atrim", type=int, default=3)
     arguments = parser.parse_args()
 

@@ -61,44 +61,54 @@ Every bench of the macro simulates int_pair from its extracted layout.
 ## 2. Results
 
 The table below gives each row of the specification and the project's own
-rows, as simulated on the schematic with estimated wire loads. No layout is
-drawn yet, so no figure comes from an extracted netlist or from the model.
-Each figure names its bench. The osc, hold, supply, buffer_loop and ccii_loop
-figures come from `signoff sim signoff/titratedsine.toml BENCH --corner C`,
-and the trim and held figures from the same command, of the product's Python
-trim. The CI run of `signoff run signoff/titratedsine.toml` on the same
-design gave the same worst-case figures. The frequency after trim is at 1.8 V and 27 C, at the corner's process.
+rows from one `signoff run signoff/titratedsine.toml` on this design. int_pair
+is simulated from its extracted layout (Magic, capacitance), and the leaves
+from their schematics with estimated wire loads. No figure comes from a model.
+The frequency rows are at 1.8 V and 27 C at the corner's process. freq_drift
+and the held rows are the worst of 1.62 V and 1.98 V at 0 C and 70 C, with the
+codes trimmed at 1.8 V and 27 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| freq_trimmed (MHz) | 0.99 to 1.01 | 1.0012 | 1.0009 | 1.0026 | trim |
-| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9955 to 1.0032 | | | trim |
-| freq_drift, worst of four points (%) | -6 to 6 | -1.94 | -2.18 | -2.17 | held |
-| amplitude (mV) | 200 to 300 | 239.2 | 242.0 | 297.0 | held |
-| thd (dBc) | at most -30 | -37.8 | -37.3 | -36.5 | held |
-| thd_stretch (dBc), stretch | at most -40 | -37.8, missed | -37.3, missed | -36.5, missed | held |
-| startup (us) | at most 20 | 7.42 | 6.41 | 9.02 | held |
-| supply_current (uA) | at most 650 | 527.5 | | | supply |
-| oscillation_typical (%) | at most 0.1 | below 0.001 | 0.0007 | 0.0012 | osc |
-| limit_cycle (%) | at most 1 | 0.084 | 0.0068 | 0.61 | osc |
-| hold_offset (mV) | -6 to -4 | -5.62 | -5.75 | -5.70 | hold |
-| buffer_stability (deg) | at least 45 | 77.7 | 80.5 | 73.8 | buffer_loop |
-| ccii_stability (deg) | at least 45 | 55.7 | 48.8 | 60.7 | ccii_loop |
+| freq_trimmed (MHz) | 0.99 to 1.01 | 1.0028 | 1.0049 | 1.0002 | trim |
+| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9959 to 1.0044 | | | trim |
+| freq_drift, worst point (%) | -6 to 6 | -2.21 | -2.16 | -2.34 | held |
+| amplitude (mV) | 200 to 300 | 246.9 | 234.8 | 274.3 | held |
+| thd (dBc) | at most -30 | -38.7 | -38.8 | -37.2 | held |
+| thd_stretch (dBc), stretch | at most -40 | -38.7, missed | -38.8, missed | -37.2, missed | held |
+| startup (us) | at most 20 | 7.85 | 8.33 | 8.88 | held |
+| supply_current (uA) | at most 650 | 519.2 | | | supply |
+| oscillation_typical (%) | at most 0.1 | below 0.001 | | | osc |
+| limit_cycle (%) | at most 1 | 0.074 | 0.0057 | 0.62 | osc |
+| hold_offset (mV) | -6 to -4 | -4.97 | -4.91 | -5.10 | hold |
+| buffer_stability (deg) | at least 45 | 68.7 | 66.7 | 70.0 | buffer_loop |
+| ccii_stability (deg) | at least 45 | 51.8 | 52.9 | 50.0 | ccii_loop |
 | model_agreement, trim_monotonic, trim_step_stretch | | not built | not built | not built | model |
-| sigma_omega (project) | 0.07 to 0.11 | 0.089 | 0.090 | 0.063, missed | osc |
-| a_over_e (project) | 2.21 to 2.81 | 2.59 | 2.26 | 3.20, missed | osc |
-| s3_breakpoint (project) | 0.9 to 1.1 | 0.995 | 1.013 | 0.982 | osc |
+| sigma_omega (project) | 0.07 to 0.11 | 0.092 | 0.077 | 0.103 | osc |
+| a_over_e (project) | 2.21 to 2.81 | 2.85, missed | 2.30 | 3.93, missed | osc |
+| s3_breakpoint (project) | 0.9 to 1.1 | 0.986 | 0.950 | 1.033 | osc |
+| section_conductance (project) | at least 0.97 | 0.990 | 0.993 | 0.984 | conductor |
+| outer_slope_match (project) | 0.98 to 1.02 | 0.946, missed | 0.937, missed | 0.936, missed | conductor |
+| clip_level_match (project) | 0.98 to 1.02 | 1.002 | 0.962, missed | 1.053, missed | conductor |
+| s2_offset, s3_offset (project, mV) | -0.5 to 0.5 | 0.45, -0.01 | 0.29, 0.03 | 0.69 missed, -0.04 | ccii_loop |
+| release_injection_v1, v2 (project, mV) | -0.5 to 0.5 | -0.22, -0.32 | -0.15, -0.25 | -0.34, -0.36 | retrim |
+| retrim_startup (project, us) | at most 20 | 8.49 | 12.07 | 10.13 | retrim |
+| equilibrium_sigma (project, mV), 10 samples | at most 1 | 8.5, missed | | | startup_mismatch |
+| startup_samples (project, us), 10 samples | at most 20 | 5.39 to 11.56 | | | startup_mismatch |
 
-The frequency rows are at 1.8 V and 27 C at the corner's process. freq_drift
-is the worst of 1.62 V and 1.98 V at 0 C and 70 C, with the codes trimmed at
-1.8 V and 27 C. The trimmed codes at tt are FTRIM 22 and ATRIM 3. The
-untrimmed frequency at FTRIM 32 is 0.911 MHz at tt, 0.720 MHz at slow and
-1.185 MHz at fast.
+The trimmed codes are FTRIM 26, 5 and 59 with ATRIM 3 at tt, slow and fast.
+The untrimmed frequency at FTRIM 32 is 0.946, 0.748 and 1.220 MHz (osc, at
+the corner's supply and temperature). The retrim rows and the held and
+cleared states of the retrim bench are all met. int_pair's own configuration
+gives bank_msb_step of at least 1.00 on the extracted banks, and its area is
+88,624 um2 (signoff run signoff/int_pair.toml).
 
-The plots below come from `make plots` (tools/plot_osc.py), two schematic
-runs at tt with FTRIM 22 and ATRIM 3. The first shows OUT from enable, the
-second the phase portrait of V1 and V2 from the hold kick and from a start
-outside the cycle.
+The plots below come from `make plots` (tools/plot_osc.py, which needs
+matplotlib), two runs at tt of this design with the extracted int_pair, FTRIM
+26 and ATRIM 3. The first shows OUT from enable, the second the phase portrait
+of V1 and V2 from the hold kick and from a start outside the cycle. The small
+ripple where V1 leaves -E is S2 returning from clip, because the gain-node
+clamp is not built yet.
 
 ![start-up at tt](doc/startup_tt.png)
 
@@ -135,7 +145,7 @@ The project needs the following tools.
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | Magic, Netgen, KLayout | the int_pair layout, its extraction, DRC and LVS, and the layout picture |
 | sky130A in $PDK_ROOT | device models (libs.tech/combined) |
-| Python 3.11 or later, NumPy, pytest | product code and its tests |
+| Python 3.11 or later, NumPy, pytest | product code and its tests (matplotlib for `make plots` only) |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last
 line of SIGNOFF OPEN means that everything that failed is on the pending
