@@ -93,7 +93,8 @@ Nothing was simulated for it before the design was built.
 
 The first cut was read again as a design review, from its netlists, benches
 and a clean-clone CI run, with three extra runs of the whole macro. The
-findings below name the run or row that covers each in this project. Where a
+findings below name the run or row that covers each in this project, with the
+figures of the signoff run of the README, on the extracted int_pair. Where a
 row is unmet it also stands in signoff/pending.
 
 .. list-table::
@@ -107,34 +108,40 @@ row is unmet it also stands in signoff/pending.
    * - 13
      - Clipping sections run their X stage at Ic and cross over at 3 to
        8.5 MHz, so their conductance at 1 MHz moves with corner.
-     - X stage at N Ic with a 1:N Z copy, tried at N = 4 and N = 2 (design
-       failures, section 15); not in the design yet.
-     - section_conductance from the conductor bench (0.954 at fast, unmet),
-       ccii_loop's crossover, margin, gain error and phase at 1 MHz for every
-       loop, and sigma_omega and a_over_e from osc.
+     - S2 and S3 are the clipping leaves clip_sink and clip_source, with the
+       X stage at 4 Ic into Rc/4 and a 1:4 Z copy (design failures, section
+       15).
+     - section_conductance from the conductor bench, 0.984 to 0.993; the
+       crossover, margin, gain error and phase at 1 MHz of every loop in
+       ccii_loop; sigma_omega from osc, 0.077 to 0.103, met. a_over_e misses
+       at tt and fast (2.85, 3.93) and is open.
    * - 14
      - S2 and S3 are unlike circuits, so the two halves of the cycle differ.
-     - Matched clipping leaves; not in the design yet.
-     - outer_slope_match and clip_level_match (conductor), s2_offset and
-       s3_offset (ccii_loop), all unmet.
+     - The same lvt pair, tail, units and density in both clipping leaves.
+     - outer_slope_match (0.936 to 0.946) and clip_level_match (0.962 to
+       1.053) from the conductor bench, and s2_offset (0.69 mV at fast) from
+       ccii_loop, are open; s3_offset is met.
    * - 15
      - The plan's HD3 was 5 dB optimistic.
      - thd_stretch after findings 13 and 14.
-     - thd_stretch, unmet, with no attempt recorded yet.
+     - thd_stretch, -37.2 dBc at fast, with three measured states in
+       doc/runs.rst, section 5; open.
    * - 16
      - The clipped follower's gain node runs to the rail.
      - A clamp at the gain node; not built.
-     - The conductor bench prints each clipping section's gain node swing
-       through both breakpoints.
+     - The conductor bench prints each clipping section's gain-node swing;
+       open in signoff/pending.
    * - 17
      - Hold offset centred 0.6 to 1 mV low.
-     - The divider is VM/204, centring the hold with the follower counted.
-     - hold_offset: -4.85, -4.90 and -4.90 mV on the schematic.
+     - The divider is VM/204, which centres the hold with the follower's
+       offset counted.
+     - hold_offset on the extracted core, -4.91 to -5.10 mV, and -4.82 to
+       -5.29 mV at the crossings.
    * - 18
      - The trim range is not centred.
-     - 55 fixed units and a new resistor unit.
-     - freq_trimmed; on the schematic slow trims at code 6 and fast at 55.
-       The extracted core is not yet simulated in titratedsine.
+     - 55 fixed units and a resistor unit set on the extracted core.
+     - freq_trimmed; slow trims at FTRIM 5 and fast at 59, and both passive
+       crossings inside the range (doc/runs.rst, section 2).
    * - 19
      - Leaf schematics were generated label lists.
      - Every leaf drawn in xschem with wires; the generator and its lists
@@ -142,15 +149,14 @@ row is unmet it also stands in signoff/pending.
      - The netlist comparison of doc/runs.rst, section 4.
    * - 20
      - Ic is scaled by channel length.
-     - Units of one size; not built yet.
-     - The bias bench prints Ic at every ATRIM code at the corner, 0 C and
-       70 C.
+     - Units of one size, fed by a stack of input units (design failures,
+       section 18).
+     - atrim_table from the bias bench, within 0.14 % at tt and 0.6 % at fast
+       and 70 C of the law that the trim uses.
    * - 21
      - The S3 follower had 48.8 degrees at slow.
-     - In-place measurement and the hold isolation of design failures,
-       section 14.
-     - ccii_stability from ccii_loop in place, 50.1 degrees at slow on the
-       schematic.
+     - The clipping leaves and the in-place measurement.
+     - ccii_stability on the extracted core, 50.0 degrees or more.
    * - 22
      - Resistor widths that the kit does not draw.
      - Every res_high_po at a kit width, named by its width-specific device.
@@ -160,14 +166,14 @@ row is unmet it also stands in signoff/pending.
      - int_pair and the conductor bring each X sense out on its own pin, and
        ccii_loop breaks every loop in place with EN low.
      - ccii_stability; the in-place bench found the midrail loops at 25 to 35
-       degrees (design failures, section 14).
+       degrees, since mended (design failures, section 14).
    * - 24
      - The trim span shrinks after extraction.
-     - Seven fixed units out of each bank (62 to 55).
-     - freq_trimmed and the bank bench; the extracted core is not yet
-       simulated in titratedsine.
+     - Seven fixed units out of each bank (62 to 55), and the resistor unit set
+       from the period law on the extracted core.
+     - freq_trimmed and the bank bench of int_pair.
    * - 25
      - The MSB fault may pass a sweep that only asks for falling frequency.
      - monotonic counts a step only at half a mean step or more.
-     - bank_msb_step of int_pair (1.00 on the drawn bank at every corner);
-       the model and its MSB fault are not built yet.
+     - bank_msb_step of int_pair, 1.00 or more on the extracted banks; the
+       model, trim_monotonic and the MSB fault are not built yet.
