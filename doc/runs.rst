@@ -62,11 +62,13 @@ fast corner, and stands in signoff/pending.
 ==========
 
 .ci/run prints the wall time of the test command on its last line. On a
-clean clone with an empty HOME, on the 8-core machine, the test command
-(netlists, pytest and ``signoff run`` with its 17 rows, mismatch samples and
-the planted fault) took 999 s, of which the spec group took 986 s. The whole
-of .ci/run, with the apt and pip installs, took 16 min 55 s and ended with
-SIGNOFF OPEN.
+clean clone with an empty HOME and a copy of the shared folder beside it, on
+the 8-core machine, the test command took 498 s. It builds the netlists, the
+int_pair layout and its LVS netlist, runs pytest (87 tests) and runs ``signoff
+run`` on both configurations. int_pair's spec group took 61 s and
+titratedsine's 418 s, with its 31 rows, the mismatch samples and both planted
+faults. The whole of .ci/run, with the apt and pip installs, took about
+14 minutes and ended with SIGNOFF OPEN for both configurations.
 
 4. Schematic netlist comparison
 ===============================
