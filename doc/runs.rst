@@ -66,8 +66,8 @@ clean clone with an empty HOME and a copy of the shared folder beside it, on
 the 8-core machine, the test command took 498 s. It builds the netlists, the
 int_pair layout and its LVS netlist, runs pytest (87 tests) and runs ``signoff
 run`` on both configurations. int_pair's spec group took 61 s and
-titratedsine's 418 s, with its 31 rows, the mismatch samples and both planted
-faults. The whole of .ci/run, with the apt and pip installs, took about
+titratedsine's 418 s, with its 31 rows, the mismatch samples and its planted
+fault. The whole of .ci/run, with the apt and pip installs, took about
 14 minutes and ended with SIGNOFF OPEN for both configurations.
 
 4. Schematic netlist comparison

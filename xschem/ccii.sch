@@ -109,7 +109,9 @@ C {lab_wire.sym} 680 -205 3 0 {name=l13 lab=nz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -250 0 0 {name=CC W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {with the M5 and M7 gates sets the
 dominant pole at ng, X stage gain
-into R is only about 3} 780 -300 0 0 0.2 0.2 {}
+into R is only about 3; 19 um set on
+the extracted core, S1 above 50 deg
+with the least excess phase at 1 MHz} 780 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 680 -160 2 0 {name=RZ L=28.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 700 -160 0 1 {name=l14 lab=vss}
 T {about 6.9 kOhm, zero near
