@@ -184,6 +184,10 @@ sections' gains came out 6 % high and 15 % low, because a wide device is not
 four units (narrow-width effect). Built from fingers of the unit width, they
 matched within 0.1 % at tt, and the conductor bench gave a real conductance at
 1 MHz of 0.986 to 0.998 of DC, with 2 to 8 degrees of lag instead of 11 to 19.
+The X stage at 4 Ic costs each clipping section about 3 Ic more, near 1.3 uA,
+and returns up to 4 Ic (1.8 uA) a section through VM at the clip, inside the
+15 uA that the core midrail follower can sink. The supply bench gives 519 uA at
+tt against 650 uA.
 
 A first try also raised the midrail capacitor to 24 um, and the running macro
 then gave A/E of 3.27 at tt. With the midrail as before, and with an ideal VM
