@@ -272,3 +272,16 @@ bit are interchangeable, so the extracted netlist keeps no such names. The
 bench now ramps the supplies with EN low at code 31, so the plates are coupled
 up with V1 as in a part, runs the macro, and only then changes the code with
 EN low.
+
+22. Equilibrium spread under mismatch
+=====================================
+
+startup_mismatch gives an equilibrium sigma of 8.5 mV on V1 over the ten
+fixed-seed samples at tt, against 1 mV, and 3.3 mV on the first cut. Every
+sample still starts within 11.6 us. ccii_loop over the same samples (``signoff
+sim signoff/titratedsine.toml ccii_loop --corner tt --samples 10``) shows the
+followers' own X-Y offsets spreading from -9.4 to +6.6 mV for integrator 2,
+-13.1 to +8.5 mV for S1 and -6.4 to +7.3 mV for the core midrail follower. The
+CCII+ pairs (nfet_01v8_lvt W=8 L=1) and load mirrors are sized for speed, and
+the 1 mV budget needs them many times larger or an offset trim. This stays
+open.
