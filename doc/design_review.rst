@@ -60,7 +60,7 @@ The following table gives the findings and their coverage.
 |    | kick.                       |                        |                                |                                             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 11 | Z error currents move the   | risks start-up and     | Mirror mismatch below 0.65 %.  | equilibrium_sigma and startup_samples of    |
-|    | equilibrium by 3.3 mV sigma.| hold_offset            |                                | startup_mismatch at tt. The sigma is 3.3 mV |
+|    | equilibrium by 3.3 mV sigma.| hold_offset            |                                | startup_mismatch at tt. The sigma is 8.5 mV |
 |    |                             |                        |                                | and stands in signoff/pending.              |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 12 | A driver per unit makes a   | risks the 30-minute CI | One driver per bit, measuring  | The timing note in this folder              |
