@@ -120,8 +120,8 @@ CI prints.
 ## 3. Use
 
 On a machine with the tools of section 4, two commands do all the set-up.
-The first builds the netlists and runs the whole oscillator at the typical
-corner with the production trim, and prints the trim codes, frequency,
+The first builds the netlists, draws and extracts int_pair, and runs the whole
+oscillator at the typical corner with the production trim, and prints the trim codes, frequency,
 amplitude and THD. The second installs the packages that the project uses,
 builds everything, runs the unit tests and `signoff run` on each
 configuration in signoff/, and prints signoff/pending.
