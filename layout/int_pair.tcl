@@ -25,6 +25,7 @@ set track          0.8               ;# channel track pitch
 set device_gap     1.8               ;# ring to ring, clears the n-well spacing
 set margin         1.5               ;# channel to device row, clears a MIM's metal3
 set line_pitch     0.5               ;# bank gate lines
+set unit_gap       3.6               ;# bottom plate to bottom plate
 
 set ports       {vdd vss vm v1 v2 en ft5 ft4 ft3 ft2 ft1 ft0 ib1 it1 ib2 it2 vcn vcp
                  rn1 rc2 rc3 x1 xs1 x2 xs2}
@@ -466,14 +467,16 @@ proc bank_array {x0 y0} {
     set contact [lindex [shapes $unit {metal4 via3 mimcapcontact}] end]
     set capm [lindex [shapes $unit {mimcap mimcapcontact}] 0]
     set bottom [lindex [shapes $unit {metal3 via3}] 0]
-    set pitch_x [expr {[lindex $bottom 2] - [lindex $bottom 0] + 1.2}]
-    set pitch_y [expr {[lindex $bottom 3] - [lindex $bottom 1] + 1.2}]
+    set pitch_x [expr {[lindex $bottom 2] - [lindex $bottom 0] + $::unit_gap}]
+    set pitch_y [expr {[lindex $bottom 3] - [lindex $bottom 1] + $::unit_gap}]
+    # gate lines stay where the 1.2 um gap put them, under the unit
+    set line_base [expr {0.21 - ([lindex $bottom 3] - [lindex $bottom 1] + 1.2) / 2}]
     set groups [shapes $switch {metal1 viali}]
     set ring [lindex [lsort -real -index 1 $groups] 0]
     set gate [lindex [lsort -real -index 3 $groups] end]
     set sd [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $groups $ring] $gate]
     array set ::bank [list unit $unit switch $switch plate $plate contact $contact capm $capm \
-                           ring $ring gate $gate sd $sd pitch_y $pitch_y]
+                           ring $ring gate $gate sd $sd line_base $line_base]
 
     set columns [expr {2 * $::bank_columns}]
     set rows [expr {int(ceil(($::fixed_units + 2 ** $::bits - 1) / double($::bank_columns)))}]
@@ -486,7 +489,7 @@ proc bank_array {x0 y0} {
         set lines [expr {$r == 0 || $r == $rows + 1 ? {6} : {0 1 2 3 4 5 6}}]
         foreach k $lines {
             set net [expr {$k == 6 ? "vss" : "g$k"}]
-            set y [expr {$y0 + $r * $pitch_y + 0.21 + $::line_pitch * $k}]
+            set y [expr {$y0 + ($r + 0.5) * $pitch_y + $line_base + $::line_pitch * $k}]
             rect m1 [expr {$::spine($net) - 0.2}] [expr {$y - 0.16}] [expr {$x0 + $width}] [expr {$y + 0.16}]
             stack $::spine($net) $y 1 4
             touch $net $y
@@ -530,7 +533,7 @@ proc bank_array {x0 y0} {
 proc bank_unit {kind ux uy} {
     foreach {key value} [array get ::bank] { set $key $value }
     place $unit $ux $uy
-    set line0 [expr {$uy - $pitch_y / 2 + 0.21}]
+    set line0 [expr {$uy + $line_base}]
     set ground [expr {$line0 + 6 * $::line_pitch}]
     set sx [expr {$ux + 0.3}]
     set sy [expr {$ground - [mid_y $ring]}]
