@@ -285,3 +285,16 @@ followers' own X-Y offsets spreading from -9.4 to +6.6 mV for integrator 2,
 CCII+ pairs (nfet_01v8_lvt W=8 L=1) and load mirrors are sized for speed, and
 the 1 mV budget needs them many times larger or an offset trim. This stays
 open.
+
+23. Off-unit residual set by the neighbours
+===========================================
+
+On the first drawn banks the largest off-unit residual was 3.12 % at fast
+against 3 %, and the residual of the bits spread by up to 1.82 % of Cu against
+1 %. Every unit already had the same drop to its switch. The spread came from
+the 1.2 um gap between bottom plates, which coupled each plate to its
+neighbours by about 0.3 fF an edge, so a unit's residual depended on whether
+its neighbours were fixed units, dummies, off units or units of the other
+bank. The gap is now 3.6 um. The residual is at most 2.16 % and spreads by at
+most 0.74 %, and int_pair grew by about 11 % in area. A 2.4 um gap still left a
+spread of 1.07 % at fast.
