@@ -276,8 +276,9 @@ EN low.
 22. Equilibrium spread under mismatch
 =====================================
 
-startup_mismatch gives an equilibrium sigma of 8.5 mV on V1 over the ten
-fixed-seed samples at tt, against 1 mV, and 3.3 mV on the first cut. Every
+startup_mismatch gives an equilibrium sigma of V1 of 3.3 to 8.5 mV over the
+ten fixed-seed samples at tt, against 1 mV, as the netlist changes the order
+of the devices and with it the draws (4.9 mV on the final netlist). Every
 sample still starts within 11.6 us. ccii_loop over the same samples (``signoff
 sim signoff/titratedsine.toml ccii_loop --corner tt --samples 10``) shows the
 followers' own X-Y offsets spreading from -9.4 to +6.6 mV for integrator 2,

@@ -60,7 +60,7 @@ The following table gives the findings and their coverage.
 |    | kick.                       |                        |                                |                                             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 11 | Z error currents move the   | risks start-up and     | Mirror mismatch below 0.65 %.  | equilibrium_sigma and startup_samples of    |
-|    | equilibrium by 3.3 mV sigma.| hold_offset            |                                | startup_mismatch at tt. The sigma is 8.5 mV |
+|    | equilibrium by 3.3 mV sigma.| hold_offset            |                                | startup_mismatch at tt. The sigma is 4.9 mV |
 |    |                             |                        |                                | and stands in signoff/pending.              |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 12 | A driver per unit makes a   | risks the 30-minute CI | One driver per bit, measuring  | The timing note in this folder              |
@@ -114,7 +114,7 @@ row is unmet it also stands in signoff/pending.
      - section_conductance from the conductor bench, 0.984 to 0.993; the
        crossover, margin, gain error and phase at 1 MHz of every loop in
        ccii_loop; sigma_omega from osc, 0.077 to 0.103, met. a_over_e misses
-       at tt and fast (2.85, 3.93) and is open.
+       at tt and fast (2.84, 3.94) and is open.
    * - 14
      - S2 and S3 are unlike circuits, so the two halves of the cycle differ.
      - The same lvt pair, tail, units and density in both clipping leaves.
@@ -140,7 +140,7 @@ row is unmet it also stands in signoff/pending.
    * - 18
      - The trim range is not centred.
      - 55 fixed units and a resistor unit set on the extracted core.
-     - freq_trimmed; slow trims at FTRIM 5 and fast at 59, and both passive
+     - freq_trimmed; slow trims at FTRIM 5 and fast at 58, and both passive
        crossings inside the range (doc/runs.rst, section 2).
    * - 19
      - Leaf schematics were generated label lists.
@@ -156,7 +156,7 @@ row is unmet it also stands in signoff/pending.
    * - 21
      - The S3 follower had 48.8 degrees at slow.
      - The clipping leaves and the in-place measurement.
-     - ccii_stability on the extracted core, 50.0 degrees or more.
+     - ccii_stability on the extracted core, 50.2 degrees or more.
    * - 22
      - Resistor widths that the kit does not draw.
      - Every res_high_po at a kit width, named by its width-specific device.
@@ -175,5 +175,5 @@ row is unmet it also stands in signoff/pending.
    * - 25
      - The MSB fault may pass a sweep that only asks for falling frequency.
      - monotonic counts a step only at half a mean step or more.
-     - bank_msb_step of int_pair, 1.00 or more on the extracted banks; the
+     - bank_msb_step of int_pair, 1.007 or more on the extracted banks; the
        model, trim_monotonic and the MSB fault are not built yet.

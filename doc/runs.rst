@@ -28,7 +28,10 @@ decks that signoff wrote for the fast and slow corners, with the resistor and
 capacitor parameter files swapped: ff at 1.98 V and 70 C with res and cap
 high, and ss at 1.62 V and 0 C with res and cap low. The table below gives the
 figures. FTRIM 32 frequency and code are those of osc at the crossing's supply
-and temperature.
+and temperature. The crossings were run before the bank units were spaced
+apart (design failures, section 23), which moved every frequency by about
+0.4 % and changed no other figure by more than its last digit at the
+corners.
 
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | Bench       | Figure                | ff, 1.62 V, 70 C | ff, res and cap    | ss, res and cap    |

@@ -70,38 +70,41 @@ codes trimmed at 1.8 V and 27 C.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| freq_trimmed (MHz) | 0.99 to 1.01 | 1.0028 | 1.0049 | 1.0002 | trim |
-| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9959 to 1.0044 | | | trim |
+| freq_trimmed (MHz) | 0.99 to 1.01 | 0.9987 | 0.9995 | 1.0020 | trim |
+| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9952 to 1.0043 | | | trim |
 | freq_drift, worst point (%) | -6 to 6 | -2.21 | -2.16 | -2.34 | held |
-| amplitude (mV) | 200 to 300 | 246.9 | 234.8 | 274.3 | held |
-| thd (dBc) | at most -30 | -38.7 | -38.8 | -37.2 | held |
-| thd_stretch (dBc), stretch | at most -40 | -38.7, missed | -38.8, missed | -37.2, missed | held |
-| startup (us) | at most 20 | 7.85 | 8.33 | 8.88 | held |
+| amplitude (mV) | 200 to 300 | 246.5 | 234.3 | 275.0 | held |
+| thd (dBc) | at most -30 | -38.7 | -38.9 | -37.2 | held |
+| thd_stretch (dBc), stretch | at most -40 | -38.7, missed | -38.9, missed | -37.2, missed | held |
+| startup (us) | at most 20 | 7.88 | 8.38 | 8.88 | held |
 | supply_current (uA) | at most 650 | 519.2 | | | supply |
 | oscillation_typical (%) | at most 0.1 | below 0.001 | | | osc |
-| limit_cycle (%) | at most 1 | 0.074 | 0.0057 | 0.62 | osc |
+| limit_cycle (%) | at most 1 | 0.077 | 0.0065 | 0.68 | osc |
 | hold_offset (mV) | -6 to -4 | -4.97 | -4.91 | -5.10 | hold |
 | buffer_stability (deg) | at least 45 | 68.7 | 66.7 | 70.0 | buffer_loop |
-| ccii_stability (deg) | at least 45 | 51.8 | 52.9 | 50.0 | ccii_loop |
+| ccii_stability (deg) | at least 45 | 51.9 | 52.9 | 50.2 | ccii_loop |
 | model_agreement, trim_monotonic, trim_step_stretch | | not built | not built | not built | model |
 | sigma_omega (project) | 0.07 to 0.11 | 0.092 | 0.077 | 0.103 | osc |
-| a_over_e (project) | 2.21 to 2.81 | 2.85, missed | 2.30 | 3.93, missed | osc |
-| s3_breakpoint (project) | 0.9 to 1.1 | 0.986 | 0.950 | 1.033 | osc |
+| a_over_e (project) | 2.21 to 2.81 | 2.84, missed | 2.30 | 3.94, missed | osc |
+| s3_breakpoint (project) | 0.9 to 1.1 | 0.985 | 0.950 | 1.033 | osc |
 | section_conductance (project) | at least 0.97 | 0.990 | 0.993 | 0.984 | conductor |
 | outer_slope_match (project) | 0.98 to 1.02 | 0.946, missed | 0.937, missed | 0.936, missed | conductor |
 | clip_level_match (project) | 0.98 to 1.02 | 1.002 | 0.962, missed | 1.053, missed | conductor |
 | s2_offset, s3_offset (project, mV) | -0.5 to 0.5 | 0.45, -0.01 | 0.29, 0.03 | 0.69 missed, -0.04 | ccii_loop |
-| release_injection_v1, v2 (project, mV) | -0.5 to 0.5 | -0.22, -0.32 | -0.15, -0.25 | -0.34, -0.36 | retrim |
-| retrim_startup (project, us) | at most 20 | 8.49 | 12.07 | 10.13 | retrim |
-| equilibrium_sigma (project, mV), 10 samples | at most 1 | 8.5, missed | | | startup_mismatch |
-| startup_samples (project, us), 10 samples | at most 20 | 5.39 to 11.56 | | | startup_mismatch |
+| release_injection_v1, v2 (project, mV) | -0.5 to 0.5 | -0.22, -0.31 | -0.16, -0.26 | -0.33, -0.36 | retrim |
+| retrim_startup (project, us) | at most 20 | 8.52 | 12.13 | 10.15 | retrim |
+| atrim_table (project, %) | at most 1 | 0.14 | 0.15 | 0.51 | bias |
+| equilibrium_sigma (project, mV), 10 samples | at most 1 | 4.9, missed | | | startup_mismatch |
+| startup_samples (project, us), 10 samples | at most 20 | 5.32 to 9.74 | | | startup_mismatch |
 
-The trimmed codes are FTRIM 26, 5 and 59 with ATRIM 3 at tt, slow and fast.
-The untrimmed frequency at FTRIM 32 is 0.946, 0.748 and 1.220 MHz (osc, at
+The trimmed codes are FTRIM 26, 5 and 58 with ATRIM 3 at tt, slow and fast.
+The untrimmed frequency at FTRIM 32 is 0.943, 0.745 and 1.215 MHz (osc, at
 the corner's supply and temperature). The retrim rows and the held and
 cleared states of the retrim bench are all met. int_pair's own configuration
-gives bank_msb_step of at least 1.00 on the extracted banks, and its area is
-88,624 um2 (signoff run signoff/int_pair.toml).
+ends SIGNOFF PASS (signoff run signoff/int_pair.toml): DRC and LVS pass, the
+planted layout fault fails LVS, and on the extracted banks bank_msb_step is
+1.007 or more, the largest off-unit residual 2.16 %, its spread between bits
+0.74 % and the smallest step 0.97 of the mean. Its area is 98,065 um2.
 
 The plots below come from `make plots` (tools/plot_osc.py, which needs
 matplotlib), two runs at tt of this design with the extracted int_pair, FTRIM
