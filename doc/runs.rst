@@ -30,8 +30,8 @@ high, and ss at 1.62 V and 0 C with res and cap low. The table below gives the
 figures. FTRIM 32 frequency and code are those of osc at the crossing's supply
 and temperature. The crossings were run before the bank units were spaced
 apart (design failures, section 23), which moved every frequency by about
-0.4 % and changed no other figure by more than its last digit at the
-corners.
+0.4 % and the other figures at the corners by little (limit_cycle at fast
+from 0.62 to 0.68 %, ccii_stability at fast from 50.0 to 50.2 degrees).
 
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | Bench       | Figure                | ff, 1.62 V, 70 C | ff, res and cap    | ss, res and cap    |
