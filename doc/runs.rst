@@ -66,12 +66,13 @@ fast corner, and stands in signoff/pending.
 
 .ci/run prints the wall time of the test command on its last line. On a
 clean clone with an empty HOME and a copy of the shared folder beside it, on
-the 8-core machine, the test command took 498 s. It builds the netlists, the
+the 8-core machine, the test command took 481 s. It builds the netlists, the
 int_pair layout and its LVS netlist, runs pytest (87 tests) and runs ``signoff
-run`` on both configurations. int_pair's spec group took 61 s and
-titratedsine's 418 s, with its 31 rows, the mismatch samples and its planted
+run`` on both configurations. int_pair's spec group took 69 s and
+titratedsine's 393 s, with its 31 rows, the mismatch samples and its planted
 fault. The whole of .ci/run, with the apt and pip installs, took about
-14 minutes and ended with SIGNOFF OPEN for both configurations.
+15 minutes. int_pair ended with SIGNOFF PASS and titratedsine with SIGNOFF
+OPEN.
 
 4. Schematic netlist comparison
 ===============================
