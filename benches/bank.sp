@@ -51,9 +51,9 @@ cwvm     vm       0        100f
 * references of the blocks left out
 xls1     i_s1   i_s1   0 0 sky130_fd_pr__nfet_01v8 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlts1    t_s1   t_s1   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls2     i_s2   i_s2   0 0 sky130_fd_pr__nfet_01v8 W=6 L=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xls2     i_s2   i_s2   0 0 sky130_fd_pr__nfet_01v8 W=0.6 L=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xlts2    t_s2   t_s2   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xls3     i_s3   i_s3   0 0 sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xls3     i_s3   i_s3   0 0 sky130_fd_pr__nfet_01v8 W=0.6 L=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xlts3    t_s3   t_s3   0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlvmb    i_vmb  i_vmb  0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xltvmb   t_vmb  t_vmb  0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -60,12 +60,11 @@ vz1      z1       v1       0
 vz2      z2       v1       0
 vz3      z3       v1       0
 
-* The output buffer's reference and its gain network's return stand in for the
-* buffer, which V2 on VM leaves idle.
-xmbuf    i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xrvmb    vmb vmbret 0 sky130_fd_pr__res_high_po_1p41 L=500 mult=1
-vvmbret  vmbret   0        {vmid}
+* the output buffer on V2, idle with V2 on VM, into the electrode driver input
+xbuf     vdd 0 v2 fb fb out vmb i_buf out_buffer
+rload    out      vret     10k
+vret     vret     0        0.9
+cload    out      0        20p
 
 * V1 from a source through which its current is read
 vv1      v1drv    0        dc {vmid} ac 1 sin({vmid} 0.15 1meg)
@@ -77,6 +76,7 @@ cwvm     vm       0        100f
 cwvmb    vmb      0        30f
 cwvcn    vcn      0        50f
 cwvcp    vcp      0        50f
+cwout    out      0        30f
 
 .control
 set num_threads=1

@@ -168,7 +168,10 @@ buffer follower drives only the gain network. The V2 gate now reaches VM
 through ten divider units (about 10.6 kOhm), and the buffer follower is its own
 leaf, midrail_buffer, with a 24 um compensation capacitor. Every loop then held
 49.5 degrees or more at every corner. A try with the larger capacitor in both
-followers slowed VM, and the oscillator latched at the fast corner.
+followers slowed VM, and the oscillator latched at the fast corner. Narrower
+hold gates (0.42 and 1 um) also lifted VM's margin, but their Ron times the
+states' error currents moved the hold to -6.04 mV at fast, outside its
+limit, so the gates kept 4 um and the isolation became a resistor string.
 
 The first version of the in-place bench left every unmeasured break on its AC
 ground, which ran those followers open loop into VM and gave VM a loop gain of
