@@ -47,7 +47,8 @@ def series(name, start, end, count, l, reason):
 
 
 def bank(node, tag):
-    lines = [f"* bank {tag}: {FIXED_UNITS} fixed units and 63 switched units on {node}"]
+    lines = [f"* bank {tag}: {FIXED_UNITS} fixed units and 63 switched units on {node}, each about 49 fF so C(32) is near",
+             "* 4.3 pF; every switched unit has its own switch, so the off residual of the bits agrees within 1 % of a unit"]
     for i in range(FIXED_UNITS):
         lines.append(f"XC{tag}F{i:<3} {node} vss sky130_fd_pr__cap_mim_m3_1 W={UNIT_W} L={UNIT_L} MF=1 m=1")
     for bit in range(BITS):
