@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-L 4 -120 -610 1640 -610 {}
+L 4 -120 -610 2440 -610 {}
 T {clip_sink.sch   CCII+ section S2, X sinking clipped at 4 Ic} -120 -600 0 0 0.4 0.4 {}
-L 4 -120 -560 1640 -560 {}
+L 4 -120 -560 2440 -560 {}
 C {iopin.sym} 0 -280 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 190 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 -40 0 1 {name=p3 lab=y}
@@ -203,3 +203,45 @@ N 1360 120 1360 140 {lab=vss}
 C {lab_pin.sym} 1360 140 0 1 {name=l39 lab=vss}
 T {X sink, four units as nf=4,
 limits X sinking to 4 ib} 1450 80 0 0 0.2 0.2 {}
+T {gain-node clamp} 1720 -340 0 0 0.3 0.3 {}
+N 1760 -280 1760 -230 {lab=vdd}
+C {lab_pin.sym} 1760 -280 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=MR1 W=30 L=2.4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1760 -200 0 1 {name=l41 lab=vdd}
+T {twenty M5 units at a tenth
+of Ic, so ra rests where
+M5 is nearly off} 1800 -250 0 0 0.2 0.2 {}
+N 1720 -200 1700 -200 {lab=ra}
+N 1700 -200 1700 -150 {lab=ra}
+N 1700 -150 1760 -150 {lab=ra}
+N 1760 -170 1760 -150 {lab=ra}
+N 1760 -150 1760 -130 {lab=ra}
+C {lab_wire.sym} 1730 -150 0 0 {name=l42 lab=ra}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -100 0 0 {name=MR2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1760 -100 0 1 {name=l43 lab=vdd}
+T {level shift,
+matches MCL} 1800 -120 0 0 0.2 0.2 {}
+N 1720 -100 1700 -100 {lab=vr}
+N 1700 -100 1700 -50 {lab=vr}
+N 1700 -50 1760 -50 {lab=vr}
+N 1760 -70 1760 -50 {lab=vr}
+N 1760 -50 1760 0 {lab=vr}
+N 1760 0 1760 60 {lab=vr}
+N 1760 0 2080 0 {lab=vr}
+C {lab_wire.sym} 1960 0 0 0 {name=l44 lab=vr}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 90 0 0 {name=MI W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 90 0 0 {name=l45 lab=ib}
+C {lab_pin.sym} 1760 90 0 1 {name=l46 lab=vss}
+T {long device, about a
+tenth of ib} 1800 80 0 0 0.2 0.2 {}
+N 1760 120 1760 190 {lab=vss}
+C {lab_pin.sym} 1760 190 0 1 {name=l47 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MCL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 0 0 1 {name=l48 lab=vdd}
+T {follower from ng to ra, off
+in the linear range, takes the
+mirror's excess while clipped} 2160 -60 0 0 0.2 0.2 {}
+N 2120 -30 2120 -80 {lab=ng}
+C {lab_pin.sym} 2120 -80 0 1 {name=l49 lab=ng}
+N 2120 30 2120 190 {lab=vss}
+C {lab_pin.sym} 2120 190 0 1 {name=l50 lab=vss}

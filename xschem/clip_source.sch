@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-L 4 -120 -610 2720 -610 {}
+L 4 -120 -610 3560 -610 {}
 T {clip_source.sch   CCII+ section S3, X sourcing clipped at 4 Ic} -120 -600 0 0 0.4 0.4 {}
-L 4 -120 -560 2720 -560 {}
+L 4 -120 -560 3560 -560 {}
 C {iopin.sym} 0 -280 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 190 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 -40 0 1 {name=p3 lab=y}
@@ -272,3 +272,45 @@ C {lab_pin.sym} 2420 90 0 1 {name=l54 lab=vss}
 T {nfet unit near moderate inversion,
 matches in less gate area
 than weak inversion} 2510 80 0 0 0.2 0.2 {}
+T {gain-node clamp} 2840 -340 0 0 0.3 0.3 {}
+N 2880 -280 2880 -230 {lab=vdd}
+C {lab_pin.sym} 2880 -280 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -200 0 0 {name=MR1 W=30 L=2.4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2880 -200 0 1 {name=l61 lab=vdd}
+T {twenty M5 units at a tenth
+of Ic, so ra rests where
+M5 is nearly off} 2920 -250 0 0 0.2 0.2 {}
+N 2840 -200 2820 -200 {lab=ra}
+N 2820 -200 2820 -150 {lab=ra}
+N 2820 -150 2880 -150 {lab=ra}
+N 2880 -170 2880 -150 {lab=ra}
+N 2880 -150 2880 -130 {lab=ra}
+C {lab_wire.sym} 2850 -150 0 0 {name=l62 lab=ra}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -100 0 0 {name=MR2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2880 -100 0 1 {name=l63 lab=vdd}
+T {level shift,
+matches MCL} 2920 -120 0 0 0.2 0.2 {}
+N 2840 -100 2820 -100 {lab=vr}
+N 2820 -100 2820 -50 {lab=vr}
+N 2820 -50 2880 -50 {lab=vr}
+N 2880 -70 2880 -50 {lab=vr}
+N 2880 -50 2880 0 {lab=vr}
+N 2880 0 2880 60 {lab=vr}
+N 2880 0 3200 0 {lab=vr}
+C {lab_wire.sym} 3080 0 0 0 {name=l64 lab=vr}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 90 0 0 {name=MI W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2840 90 0 0 {name=l65 lab=ib}
+C {lab_pin.sym} 2880 90 0 1 {name=l66 lab=vss}
+T {long device, about a
+tenth of ib} 2920 80 0 0 0.2 0.2 {}
+N 2880 120 2880 190 {lab=vss}
+C {lab_pin.sym} 2880 190 0 1 {name=l67 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 0 0 0 {name=MCL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3240 0 0 1 {name=l68 lab=vdd}
+T {follower from ng to ra, off
+in the linear range, takes the
+mirror's excess while clipped} 3280 -60 0 0 0.2 0.2 {}
+N 3240 -30 3240 -80 {lab=ng}
+C {lab_pin.sym} 3240 -80 0 1 {name=l69 lab=ng}
+N 3240 30 3240 190 {lab=vss}
+C {lab_pin.sym} 3240 190 0 1 {name=l70 lab=vss}
