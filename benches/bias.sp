@@ -39,7 +39,8 @@ xdiode   in  in   vss vss sky130_fd_pr__nfet_01v8 W=4 L=1   ad=1.16 as=1.16 pd=8
 * Sources
 * ==============================================================================
 
-vdd      vdd      0        {vdd}
+* DC for the code sweep, a ramp from zero for the start-up run
+vdd      vdd      0        dc {vdd} pwl(0 0 20u {vdd})
 
 ibias    0        ibias    {ibias}
 rbias    ibias    0        10meg
@@ -63,7 +64,8 @@ xbias    vdd 0 ibias a2 a1 a0 vcn vcp i_int1 t_int1 i_int2 t_int2
 cwvcn    vcn      0        50f
 cwvcp    vcp      0        50f
 
-xlint1   i_int1   vcn 0    ccii_reference
+vsensei  i_int1   refi1    0
+xlint1   refi1    vcn 0    ccii_reference
 xltint1  t_int1   0        tail_reference
 xlint2   i_int2   vcn 0    ccii_reference
 xltint2  t_int2   0        tail_reference
@@ -89,6 +91,32 @@ set num_threads=1
 * the trim's step table, the divider law (23 + k)/(30 - k) against code 4
 let table = vector(8)
 let table = (23 + table)/(30 - table)/(27/26)
+
+* ==============================================================================
+* Start-up of the integrator reference
+* ==============================================================================
+
+* The constant-gm cell is self-biased, so it must reach its DC current from a
+* supply ramp that starts at zero.
+op
+let reference_dc = i(vsensei)
+set reference_value = $&reference_dc
+if reference_dc <= 0
+  echo "bias: no integrator reference current at DC"
+  quit 1
+end
+
+tran 20n 40u
+let reference_end = -1
+meas tran reference_end avg i(vsensei) from=35u to=40u
+if reference_end <= 0
+  echo "bias: no integrator reference current after the supply ramp"
+  quit 1
+end
+let start_ratio   = reference_end/$reference_value
+let reference_ua  = 1e6*$reference_value
+echo "integrator_reference_ua = $&reference_ua"
+echo "reference_start_ratio = $&start_ratio"
 
 setplot new
 set store = $curplot
@@ -202,6 +230,16 @@ while pass < 3
   end
   let nominal2[pass] = clip2[4]
   let nominal3[pass] = clip3[4]
+
+  * integrator reference at 0 C and 70 C, for its temperature law
+  if pass > 0
+    op
+    let reference_now = 1e6*i(vsensei)
+    echo "integrator_reference{$tag}_ua = $&reference_now"
+    set run_plot = $curplot
+    setplot $store
+    destroy $run_plot
+  end
   let pass = pass + 1
 end
 

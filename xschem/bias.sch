@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-L 4 -120 -610 7200 -610 {}
+L 4 -120 -610 7800 -610 {}
 T {bias.sch   cascoded bias mirrors and amplitude trim current} -120 -600 0 0 0.4 0.4 {}
-L 4 -120 -560 7200 -560 {}
+L 4 -120 -560 7800 -560 {}
 C {iopin.sym} 0 -480 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -450 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 90 0 1 {name=p3 lab=ibias}
@@ -46,11 +46,7 @@ T {output buffer} 6920 -400 0 0 0.3 0.3 {}
 T {amplitude trim inverters} 100 510 0 0 0.3 0.3 {}
 
 N 640 -320 920 -320 {lab=pr}
-N 920 -320 3800 -320 {lab=pr}
-N 3800 -320 4060 -320 {lab=pr}
-N 4060 -320 4320 -320 {lab=pr}
-N 4320 -320 4580 -320 {lab=pr}
-N 4580 -320 4840 -320 {lab=pr}
+N 920 -320 4840 -320 {lab=pr}
 N 4840 -320 5100 -320 {lab=pr}
 N 5100 -320 5360 -320 {lab=pr}
 N 5360 -320 5620 -320 {lab=pr}
@@ -389,7 +385,7 @@ bit 2 is high} 3650 -120 0 0 0.2 0.2 {}
 
 N 3840 -230 3840 -250 {lab=vdd}
 C {lab_pin.sym} 3840 -250 0 1 {name=l84 lab=vdd}
-N 3800 -320 3800 -200 {lab=pr}
+N 3800 -360 3800 -200 {lab=pg}
 N 3840 -170 3840 -130 {lab=pi1}
 N 3840 -70 3840 0 {lab=i_int1}
 N 3840 0 3880 0 {lab=i_int1}
@@ -406,7 +402,7 @@ T {cascode} 3930 -110 0 0 0.2 0.2 {}
 
 N 4100 -230 4100 -250 {lab=vdd}
 C {lab_pin.sym} 4100 -250 0 1 {name=l89 lab=vdd}
-N 4060 -320 4060 -200 {lab=pr}
+N 4060 -360 4060 -200 {lab=pg}
 N 4100 -170 4100 -130 {lab=pt1}
 N 4100 -70 4100 0 {lab=t_int1}
 N 4100 0 4140 0 {lab=t_int1}
@@ -423,7 +419,7 @@ T {cascode} 4190 -110 0 0 0.2 0.2 {}
 
 N 4360 -230 4360 -250 {lab=vdd}
 C {lab_pin.sym} 4360 -250 0 1 {name=l94 lab=vdd}
-N 4320 -320 4320 -200 {lab=pr}
+N 4320 -360 4320 -200 {lab=pg}
 N 4360 -170 4360 -130 {lab=pi2}
 N 4360 -70 4360 0 {lab=i_int2}
 N 4360 0 4400 0 {lab=i_int2}
@@ -438,7 +434,7 @@ T {cascode} 4450 -110 0 0 0.2 0.2 {}
 
 N 4620 -230 4620 -250 {lab=vdd}
 C {lab_pin.sym} 4620 -250 0 1 {name=l99 lab=vdd}
-N 4580 -320 4580 -200 {lab=pr}
+N 4580 -360 4580 -200 {lab=pg}
 N 4620 -170 4620 -130 {lab=pt2}
 N 4620 -70 4620 0 {lab=t_int2}
 N 4620 0 4660 0 {lab=t_int2}
@@ -657,3 +653,91 @@ C {sky130_fd_pr/nfet_01v8.sym} 1160 420 0 0 {name=AN0 W=0.42 L=0.15 nf=1 mult=1 
 C {lab_pin.sym} 1180 420 0 1 {name=l163 lab=vss}
 T {static input,
 minimum size} 1270 420 0 0 0.2 0.2 {}
+T {integrator reference} 7100 -400 0 0 0.3 0.3 {}
+N 3800 -360 4060 -360 {lab=pg}
+N 4060 -360 4320 -360 {lab=pg}
+N 4320 -360 4580 -360 {lab=pg}
+N 4580 -360 7200 -360 {lab=pg}
+N 7200 -360 7440 -360 {lab=pg}
+N 7440 -360 7560 -360 {lab=pg}
+C {lab_wire.sym} 5400 -360 0 0 {name=l173 lab=pg}
+T {pg follows 1/R and T, so the integrators'
+gm times R, and their phase at 1 MHz,
+hold over corners} 3820 -470 0 0 0.2 0.2 {}
+
+N 7260 -250 7260 -230 {lab=vdd}
+C {lab_pin.sym} 7260 -250 0 1 {name=l174 lab=vdd}
+N 7220 -200 7200 -200 {lab=pg}
+N 7200 -200 7200 -360 {lab=pg}
+N 7260 -170 7260 -130 {lab=pgb}
+C {lab_wire.sym} 7260 -150 3 0 {name=l175 lab=pgb}
+C {sky130_fd_pr/pfet_01v8.sym} 7240 -200 0 0 {name=MGB W=4 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7260 -200 0 1 {name=l176 lab=vdd}
+T {output unit, so each
+unit on pg carries
+the cell current} 7290 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7240 -100 0 0 {name=MGBC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7220 -100 0 0 {name=l177 lab=vcp}
+C {lab_pin.sym} 7260 -100 0 1 {name=l178 lab=vdd}
+T {cascode at the
+output density} 7290 -120 0 0 0.2 0.2 {}
+N 7260 -70 7260 0 {lab=na}
+N 7260 0 7260 30 {lab=na}
+N 7260 30 7260 60 {lab=na}
+C {lab_wire.sym} 7260 -40 3 0 {name=l179 lab=na}
+N 7220 90 7200 90 {lab=na}
+N 7200 90 7200 30 {lab=na}
+N 7200 30 7260 30 {lab=na}
+N 7260 0 7380 0 {lab=na}
+N 7380 0 7380 90 {lab=na}
+N 7380 90 7460 90 {lab=na}
+C {sky130_fd_pr/nfet_01v8.sym} 7240 90 0 0 {name=MNA W=4 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7260 90 0 1 {name=l180 lab=vss}
+T {one unit in
+weak inversion} 7290 110 0 0 0.2 0.2 {}
+N 7260 120 7260 250 {lab=vss}
+C {lab_pin.sym} 7260 250 0 1 {name=l181 lab=vss}
+
+N 7120 -90 7120 -70 {lab=vdd}
+C {lab_pin.sym} 7120 -90 0 1 {name=l182 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 7100 -40 0 0 {name=MST W=0.42 L=8 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7080 -40 0 0 {name=l183 lab=pr}
+C {lab_pin.sym} 7120 -40 0 1 {name=l184 lab=vdd}
+N 7120 -10 7120 0 {lab=na}
+N 7120 0 7260 0 {lab=na}
+T {start-up leak from the IBIAS
+reference, about 2 % of the
+cell current, so the cell
+never rests at zero} 6900 40 0 0 0.2 0.2 {}
+
+N 7500 -250 7500 -230 {lab=vdd}
+C {lab_pin.sym} 7500 -250 0 1 {name=l185 lab=vdd}
+N 7460 -200 7440 -200 {lab=pg}
+N 7440 -200 7440 -360 {lab=pg}
+N 7500 -170 7500 -130 {lab=pga}
+C {lab_wire.sym} 7500 -150 3 0 {name=l186 lab=pga}
+C {sky130_fd_pr/pfet_01v8.sym} 7480 -200 0 0 {name=MGA W=4 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7500 -200 0 1 {name=l187 lab=vdd}
+T {diode of pg,
+matches MGB} 7530 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7480 -100 0 0 {name=MGAC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7460 -100 0 0 {name=l188 lab=vcp}
+C {lab_pin.sym} 7500 -100 0 1 {name=l189 lab=vdd}
+T {matches MGBC} 7530 -120 0 0 0.2 0.2 {}
+N 7500 -70 7500 -30 {lab=pg}
+N 7500 -30 7500 60 {lab=pg}
+N 7500 -30 7560 -30 {lab=pg}
+N 7560 -30 7560 -360 {lab=pg}
+C {sky130_fd_pr/nfet_01v8.sym} 7480 90 0 0 {name=MNB W=4 L=1 mult=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7500 90 0 1 {name=l190 lab=vss}
+T {eight units, so RB
+carries nVt ln 8} 7530 70 0 0 0.2 0.2 {}
+N 7500 120 7500 150 {lab=rs}
+C {lab_wire.sym} 7500 135 3 0 {name=l191 lab=rs}
+C {sky130_fd_pr/res_high_po_1p41.sym} 7500 180 2 0 {name=RB L=128 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {lab_pin.sym} 7520 180 0 1 {name=l192 lab=vss}
+T {about 30 kOhm of the R1
+and R2 material, so the
+cell current goes as T/R} 7560 170 0 0 0.2 0.2 {}
+N 7500 210 7500 250 {lab=vss}
+C {lab_pin.sym} 7500 250 0 1 {name=l193 lab=vss}
