@@ -302,3 +302,49 @@ its neighbours were fixed units, dummies, off units or units of the other
 bank. The gap is now 3.6 um. The residual is at most 2.16 % and spreads by at
 most 0.74 %, and int_pair grew by about 11 % in area. A 2.4 um gap still left a
 spread of 1.07 % at fast.
+
+24. Gain-node clamp of the clipping sections
+============================================
+
+While a clipping section is clipped, its X driver M5 is off and the load
+mirror drives the gain node ng to the rail, 0.26 V above the knee of the
+linear range at tt and 0.12 V above it at fast. Each clipping leaf now has a
+clamp on ng: MR1, twenty M5 units at about a tenth of Ic, sets ra where M5 is
+nearly off, and MCL, a follower matched to the level shift MR2, takes the
+load mirror's excess from ng once ng passes ra. The conductor bench gives a
+gain-node peak of 1.734 V at tt (1.788 V before) and 1.955 V at fast (1.967 V).
+
+A replica clamp cannot hold ng much closer to the knee, because its follower
+turns on exponentially. Variants that held ng 50 to 100 mV lower at tt moved
+each section's Z current near the breakpoint by 3 to 4 % of Ic. The one kept
+moves it by at most 1.1 % of Ic at tt and 0.5 % at fast, and changed
+a_over_e and sigma_omega by less than 1 % in osc at tt and fast. The clamp
+does not move the clip levels (the Z current beyond the breakpoints is
+unchanged within 0.1 %).
+
+25. Integrator phase spread over corners
+========================================
+
+osc gave A/E of 2.34, 2.84 and 3.94 (slow, tt, fast) against 2.21 to 2.81,
+and sigma/omega of 0.077 to 0.103. ccii_loop showed the sum of both
+integrators' phase at 1 MHz at -1.5, -4.1 and -5.5 degrees, and the loop's
+effective conductance falls by that phase times G0, which moves both slopes
+by 0.07 G0 from slow to fast against a budget of 0.02 G0. An integrator's X
+impedance is inductive above its follower's dominant pole, with L near
+CC/(gm1 gm5), so its phase at 1 MHz goes as CC/(gm1 gm5 R). With bias
+currents that follow the bench current, gm falls with temperature and
+process while R moves with the sheet, and the phase spread follows.
+
+Both integrators' tail and X currents now come from a constant-gm cell in the
+bias leaf, whose current goes as T/RB with RB of the R1 and R2 material, so
+gm times R holds. A scratch run that only scaled the integrator currents by
+1.3 at fast and 0.8 at slow had shown the effect first (A/E 2.77 and 2.94).
+With the cell, osc gives A/E of 2.50, 2.55 and 2.52 and sigma/omega of 0.082,
+0.083 and 0.077 (slow, tt, fast), and ccii_loop gives the integrators' phase
+sum at -1.9, -3.4 and -3.1 degrees. RB sets the level, so
+it was chosen between runs at L = 120 um (A/E 2.36 to 2.41, sigma/omega down
+to 0.072) and L = 135 um (A/E 2.65 to 2.70). The cell's X reference is 6.7,
+8.3 and 10.7 uA (slow, tt, fast) against a fixed 7.5 uA before. A leak from
+the IBIAS reference keeps the cell from resting at zero current, and the
+bias bench ramps the supply from zero and shows the cell settling on its DC
+current at every corner.

@@ -110,11 +110,12 @@ row is unmet it also stands in signoff/pending.
        8.5 MHz, so their conductance at 1 MHz moves with corner.
      - S2 and S3 are the clipping leaves clip_sink and clip_source, with the
        X stage at 4 Ic into Rc/4 and a 1:4 Z copy (design failures, section
-       15).
-     - section_conductance from the conductor bench, 0.984 to 0.993; the
-       crossover, margin, gain error and phase at 1 MHz of every loop in
-       ccii_loop; sigma_omega from osc, 0.077 to 0.103, met. a_over_e misses
-       at tt and fast (2.84, 3.94) and is open.
+       15). The integrators' phase at 1 MHz, which moved A/E most, is held by
+       a constant-gm reference for both integrators (design failures,
+       section 25).
+     - section_conductance from the conductor bench; the crossover, margin,
+       gain error and phase at 1 MHz of every loop in ccii_loop; sigma_omega
+       and a_over_e from osc at every corner.
    * - 14
      - S2 and S3 are unlike circuits, so the two halves of the cycle differ.
      - The same lvt pair, tail, units and density in both clipping leaves.
@@ -128,9 +129,10 @@ row is unmet it also stands in signoff/pending.
        doc/runs.rst, section 5; open.
    * - 16
      - The clipped follower's gain node runs to the rail.
-     - A clamp at the gain node; not built.
-     - The conductor bench prints each clipping section's gain-node swing;
-       open in signoff/pending.
+     - A replica clamp on each clipping section's gain node (design failures,
+       section 24).
+     - The conductor bench prints each clipping section's gain-node swing,
+       1.734 V at tt against 1.788 V without the clamp.
    * - 17
      - Hold offset centred 0.6 to 1 mV low.
      - The divider is VM/204, which centres the hold with the follower's

@@ -39,11 +39,11 @@ netlist is made by `make netlists`.
 | Block | Source | Contents |
 |---|---|---|
 | ccii | xschem/ccii.sch | class-A CCII+, nfet_01v8_lvt pair, PMOS X driver, cascoded Z; both integrators and S1 |
-| clip_sink | xschem/clip_sink.sch | S2: CCII+ with its X stage at 4 Ic into Rc/4 and a 1:4 Z copy, X sinking clipped |
-| clip_source | xschem/clip_source.sch | S3: the same pair and density, NMOS X driver against a 4 Ic source, X sourcing clipped |
+| clip_sink | xschem/clip_sink.sch | S2: CCII+ with its X stage at 4 Ic into Rc/4 and a 1:4 Z copy, X sinking clipped, and a gain-node clamp |
+| clip_source | xschem/clip_source.sch | S3: the same pair, density and clamp, NMOS X driver against a 4 Ic source, X sourcing clipped |
 | midrail | xschem/midrail.sch | core midrail follower, the CCII+ voltage path with a short X driver and no Z |
 | midrail_buffer | xschem/midrail_buffer.sch | the buffer's midrail follower, as midrail with a larger compensation capacitor for its light load |
-| bias | xschem/bias.sch | cascoded mirrors from IBIAS, Ic from a divider of units of one size with its ATRIM bits |
+| bias | xschem/bias.sch | cascoded mirrors from IBIAS, Ic from a divider of units of one size with its ATRIM bits, and a constant-gm reference for both integrators |
 | trim_switch | xschem/trim_switch.sch | switch at one bank unit's bottom plate |
 | out_buffer | xschem/out_buffer.sch | two-stage Miller amplifier, gain 2.5 by res_high_po, class-A output |
 | int_pair | spice/int_pair.spice, layout/int_pair.tcl | both integrators, both 6-bit banks, hold gates and divider, and the resistor array (netlist typed out by tools/mkintpair.py); the drawn core |
