@@ -64,9 +64,9 @@ xbias    vdd 0 ibias a2 a1 a0 vcn vcp i_int1 t_int1 i_int2 t_int2
 cwvcn    vcn      0        50f
 cwvcp    vcp      0        50f
 
-vsensei  i_int1   refi1    0
-xlint1   refi1    vcn 0    ccii_reference
-xltint1  t_int1   0        tail_reference
+xlint1   i_int1   vcn 0    ccii_reference
+vsensei  t_int1   reft1    0
+xltint1  reft1    0        tail_reference
 xlint2   i_int2   vcn 0    ccii_reference
 xltint2  t_int2   0        tail_reference
 xls1     i_s1     vcn 0    ccii_reference
@@ -93,7 +93,7 @@ let table = vector(8)
 let table = (23 + table)/(30 - table)/(27/26)
 
 * ==============================================================================
-* Start-up of the integrator reference
+* Start-up of the integrator tail reference
 * ==============================================================================
 
 * The constant-gm cell is self-biased, so it must reach its DC current from a
@@ -102,7 +102,7 @@ op
 let reference_dc = i(vsensei)
 set reference_value = $&reference_dc
 if reference_dc <= 0
-  echo "bias: no integrator reference current at DC"
+  echo "bias: no integrator tail current at DC"
   quit 1
 end
 
@@ -110,12 +110,12 @@ tran 20n 40u
 let reference_end = -1
 meas tran reference_end avg i(vsensei) from=35u to=40u
 if reference_end <= 0
-  echo "bias: no integrator reference current after the supply ramp"
+  echo "bias: no integrator tail current after the supply ramp"
   quit 1
 end
 let start_ratio   = reference_end/$reference_value
 let reference_ua  = 1e6*$reference_value
-echo "integrator_reference_ua = $&reference_ua"
+echo "tail_reference_ua = $&reference_ua"
 echo "reference_start_ratio = $&start_ratio"
 
 setplot new
@@ -231,11 +231,11 @@ while pass < 3
   let nominal2[pass] = clip2[4]
   let nominal3[pass] = clip3[4]
 
-  * integrator reference at 0 C and 70 C, for its temperature law
+  * integrator tail reference at 0 C and 70 C, for its temperature law
   if pass > 0
     op
     let reference_now = 1e6*i(vsensei)
-    echo "integrator_reference{$tag}_ua = $&reference_now"
+    echo "tail_reference{$tag}_ua = $&reference_now"
     set run_plot = $curplot
     setplot $store
     destroy $run_plot

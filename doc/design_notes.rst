@@ -22,9 +22,9 @@ A Miller capacitor across the X driver did not hold the follower loops at
 about 3. The dominant pole was moved to the gate node ng with a MIM capacitor
 to VDD. A 7 kOhm res_high_po in series with it adds a zero near the crossover,
 which keeps the core midrail follower, with its 100 fF X wire estimate, above
-45 degrees at every corner (ccii_loop). The capacitor is now 17 um square in
-the ccii leaf, with the larger gates of section 8, and 14 um square in the
-midrail leaf.
+45 degrees at every corner (ccii_loop). The capacitor is now 19 um square in
+the ccii leaf, set on the extracted core (section 17), and 14 um square in
+the midrail leaf.
 
 3. Binary amplitude trim
 ========================
@@ -225,7 +225,8 @@ Every frequency fell by 9 to 11 %, so slow trimmed at code 2, and the in-place
 loops fell to 41 degrees (integrator 2, slow) and 43 degrees (S1, tt). A larger
 zero resistor in the CCII+ made the integrators worse (31 degrees at slow),
 because the lower zero pushed the crossover up. The CCII+ compensation
-capacitor went from 17 to 22 um, which held every loop at 49 degrees or more,
+capacitor went from 17 to 22 um, which held every loop at 49 degrees or more
+(19 um once the X wiring was shortened),
 and the resistor unit went from L = 13.85 to 12.72 um to centre the trim
 again. The larger capacitor doubles the integrators' phase at 1 MHz, which
 raises A/E most at the fast corner.
@@ -286,9 +287,49 @@ sample still starts within 11.6 us. ccii_loop over the same samples (``signoff
 sim signoff/titratedsine.toml ccii_loop --corner tt --samples 10``) shows the
 followers' own X-Y offsets spreading from -9.4 to +6.6 mV for integrator 2,
 -13.1 to +8.5 mV for S1 and -6.4 to +7.3 mV for the core midrail follower. The
-CCII+ pairs (nfet_01v8_lvt W=8 L=1) and load mirrors are sized for speed, and
-the 1 mV budget needs them many times larger or an offset trim. This stays
-open.
+CCII+ pairs (nfet_01v8_lvt W=8 L=1) and load mirrors are sized for speed.
+
+At the equilibrium, integrator 2's Z current must be zero, so V1 - VM is that
+integrator's X-Y offset plus its Z error current times R2 (IB R2 is about
+0.24 V). S1, S2, S3 and integrator 1 act only on V2's equilibrium, and the
+midrail follower's offset does not enter V1 - VM. Runs with one device
+group's mismatch removed at a time (a huge mult, for diagnosis only) left
+0.05 mV of the 4.9 mV with integrator 2's mismatch removed, and every other
+group together under 0.2 mV. Gate-shift sensitivities of integrator 2's
+devices, weighted by the kit's matching constants, give an expected sigma of
+5.9 mV: about 4.2 mV from the pair and load mirror (X-Y offset) and 4.2 mV
+from the X driver against its Z copy (epsilon about 1.7 %).
+
+By Pelgrom scaling, 1 mV needs about 26 times today's gate area in
+integrator 2 with the best split between groups, about 6,800 um2 an
+integrator. That lowers the mirror pole from about 94 MHz to near 1.4 MHz
+and the gain node's crossover from about 24 MHz to near 1.6 MHz, which would
+move the integrators' phase at 1 MHz by tens of degrees. Three sizing
+attempts were made on the extracted netlist with the integrator devices
+resized in place (table below). The third put S1 at 36 degrees, and none
+comes near 1 mV. The row needs an offset trim of integrator 2 or a slow servo
+that nulls V1 - VM, and stays open.
+
+The following table gives the attempts, each over the ten samples at tt.
+
++---+------------------------------------------------+-----------+------------------------+
+| # | Change                                         | Sigma, mV | Worst margin, degrees  |
++===+================================================+===========+========================+
+| 0 | as built at the time                           | 4.88      | 51.9, 52.9, 50.1       |
++---+------------------------------------------------+-----------+------------------------+
+| 1 | X and Z sinks W=12 L=12, their cascodes W=4    | 4.62      | 51.4, 52.5, 50.0       |
++---+------------------------------------------------+-----------+------------------------+
+| 2 | as 1, load mirror at the X driver's density,   | 4.57      | 51.3, 52.3, 51.3       |
+|   | 20 um compensation, 16 um in the midrail leaf  |           |                        |
++---+------------------------------------------------+-----------+------------------------+
+| 3 | as 2, X driver and Z copy at twice the area,   | 3.83      | 37.8, 36.0, 43.1       |
+|   | 16 um compensation                             |           |                        |
++---+------------------------------------------------+-----------+------------------------+
+
+The margins are those of ccii_loop at tt, slow and fast. Attempt 3 had nine
+valid samples. int_pair's layout script could not draw the wider devices of
+attempt 1 without a short between the integrator's local nets, so none of
+these states was drawn.
 
 23. Off-unit residual set by the neighbours
 ===========================================
@@ -335,16 +376,58 @@ CC/(gm1 gm5), so its phase at 1 MHz goes as CC/(gm1 gm5 R). With bias
 currents that follow the bench current, gm falls with temperature and
 process while R moves with the sheet, and the phase spread follows.
 
-Both integrators' tail and X currents now come from a constant-gm cell in the
+Both integrators' tail currents now come from a constant-gm cell in the
 bias leaf, whose current goes as T/RB with RB of the R1 and R2 material, so
-gm times R holds. A scratch run that only scaled the integrator currents by
-1.3 at fast and 0.8 at slow had shown the effect first (A/E 2.77 and 2.94).
-With the cell, osc gives A/E of 2.50, 2.55 and 2.52 and sigma/omega of 0.082,
-0.083 and 0.077 (slow, tt, fast), and ccii_loop gives the integrators' phase
-sum at -1.9, -3.4 and -3.1 degrees. RB sets the level, so
-it was chosen between runs at L = 120 um (A/E 2.36 to 2.41, sigma/omega down
-to 0.072) and L = 135 um (A/E 2.65 to 2.70). The cell's X reference is 6.7,
-8.3 and 10.7 uA (slow, tt, fast) against a fixed 7.5 uA before. A leak from
-the IBIAS reference keeps the cell from resting at zero current, and the
-bias bench ramps the supply from zero and shows the cell settling on its DC
-current at every corner.
+the tails' gm times R holds. A scratch run that scaled the integrator
+currents by 1.3 at fast and 0.8 at slow had shown the effect first (A/E 2.77
+and 2.94). With tails and X currents both on the cell, osc gave A/E of 2.50,
+2.55 and 2.52 and sigma/omega of 0.082, 0.083 and 0.077 (slow, tt, fast).
+Once the clipping sections' corner gain errors were removed (section 26),
+their own X resistance, which rises with temperature at a fixed current,
+weakened them at fast against a load whose integrator now tracked R, and
+sigma/omega fell to 0.069 at fast. The X currents of both integrators
+therefore stay on the IBIAS mirrors, as the sections' do, and only the tails
+follow the cell. RB sets the level. Runs at L = 112 um and 120 um gave A/E of
+2.49 to 2.57 and 2.56 to 2.66, and sigma/omega of 0.078 to 0.084 and 0.080
+to 0.086, and L = 116 um was kept between them.
+
+A leak from the IBIAS reference keeps the cell from resting at zero current,
+and the bias bench ramps the supply from zero and shows the tail current
+settling on its DC value at every corner (row reference_start).
+
+26. Corner threshold shift by device width
+==========================================
+
+At tt the clip levels of S2 and S3 matched within 0.2 %, but the ratio was
+1.053 at fast and 0.962 at slow, and S2 carried 0.69 mV of systematic X-Y
+offset at fast. The kit shifts each instance's threshold at a corner by an
+amount set by its total width (and area), not by its finger width, so a 1:4
+mirror drawn as one unit against one nf=4 device does not track away from
+tt. At fast, S2's X sink (W=2.4, nf=4) ran 6.2 % below four times its
+reference unit and S3's X source 1.3 % below. S2's X driver (1.5 um fingers)
+and its load mirror (one 9 um device) had unlike thresholds at one current
+density, which left ng 30 to 44 mV above nd. Every ratio device of both
+clipping leaves is now drawn as mult copies of its reference unit, and S2's
+load mirror as six M5 units. The conductor bench then gave clip-level ratios
+of 1.002, 1.000 and 1.010 (tt, slow, fast) and ccii_loop an S2 offset of
+0.03, -0.04 and 0.16 mV. S3's load mirror stays one 9 um device, because six
+units there moved s3_offset to +0.42 to +0.46 mV. The fingers of section 15
+had matched at tt only.
+
+Copies made with mult share one mismatch draw in these models, so the
+mismatch runs see each such group as a single unit, which overstates its
+mismatch.
+
+27. Second harmonic from the buffer's midrail
+=============================================
+
+After section 25, held gave -38.3 dBc at fast, with H2 of -40.9 dBc at OUT
+against -45.6 dBc on V2. The buffer's gain network returns about 2 uA of
+signal current to VMB, whose follower then swung 13.6 mV peak to peak with
+0.93 mV of second harmonic, and the gain network passes VMB to OUT with a
+gain of 1.5. The gain resistors were doubled (Rf about 156 kOhm and Rg about
+102 kOhm), which halves that current. The larger resistors with the input
+capacitance of the buffer's pair cut buffer_stability to 46.9 degrees at
+slow, so CF (about 65 fF, a 5.5 um MIM) across Rf balances Rg against that
+capacitance, and the margin is 71 to 84 degrees. held then gave -40.5 dBc at
+tt and -40.3 dBc at fast, with H2 of -45.4 and -43.9 dBc at OUT.

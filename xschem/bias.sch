@@ -46,7 +46,9 @@ T {output buffer} 6920 -400 0 0 0.3 0.3 {}
 T {amplitude trim inverters} 100 510 0 0 0.3 0.3 {}
 
 N 640 -320 920 -320 {lab=pr}
-N 920 -320 4840 -320 {lab=pr}
+N 920 -320 3800 -320 {lab=pr}
+N 3800 -320 4320 -320 {lab=pr}
+N 4320 -320 4840 -320 {lab=pr}
 N 4840 -320 5100 -320 {lab=pr}
 N 5100 -320 5360 -320 {lab=pr}
 N 5360 -320 5620 -320 {lab=pr}
@@ -385,7 +387,7 @@ bit 2 is high} 3650 -120 0 0 0.2 0.2 {}
 
 N 3840 -230 3840 -250 {lab=vdd}
 C {lab_pin.sym} 3840 -250 0 1 {name=l84 lab=vdd}
-N 3800 -360 3800 -200 {lab=pg}
+N 3800 -320 3800 -200 {lab=pr}
 N 3840 -170 3840 -130 {lab=pi1}
 N 3840 -70 3840 0 {lab=i_int1}
 N 3840 0 3880 0 {lab=i_int1}
@@ -419,7 +421,7 @@ T {cascode} 4190 -110 0 0 0.2 0.2 {}
 
 N 4360 -230 4360 -250 {lab=vdd}
 C {lab_pin.sym} 4360 -250 0 1 {name=l94 lab=vdd}
-N 4320 -360 4320 -200 {lab=pg}
+N 4320 -320 4320 -200 {lab=pr}
 N 4360 -170 4360 -130 {lab=pi2}
 N 4360 -70 4360 0 {lab=i_int2}
 N 4360 0 4400 0 {lab=i_int2}
@@ -654,16 +656,16 @@ C {lab_pin.sym} 1180 420 0 1 {name=l163 lab=vss}
 T {static input,
 minimum size} 1270 420 0 0 0.2 0.2 {}
 T {integrator reference} 7100 -400 0 0 0.3 0.3 {}
-N 3800 -360 4060 -360 {lab=pg}
 N 4060 -360 4320 -360 {lab=pg}
 N 4320 -360 4580 -360 {lab=pg}
 N 4580 -360 7200 -360 {lab=pg}
 N 7200 -360 7440 -360 {lab=pg}
 N 7440 -360 7560 -360 {lab=pg}
 C {lab_wire.sym} 5400 -360 0 0 {name=l173 lab=pg}
-T {pg follows 1/R and T, so the integrators'
-gm times R, and their phase at 1 MHz,
-hold over corners} 3820 -470 0 0 0.2 0.2 {}
+T {pg follows T/R, so the tails' gm times R,
+and the integrators' phase at 1 MHz, hold
+over corners. The X currents stay on pr, so
+the X resistance tracks the sections'} 3820 -470 0 0 0.2 0.2 {}
 
 N 7260 -250 7260 -230 {lab=vdd}
 C {lab_pin.sym} 7260 -250 0 1 {name=l174 lab=vdd}
@@ -734,9 +736,9 @@ T {eight units, so RB
 carries nVt ln 8} 7530 70 0 0 0.2 0.2 {}
 N 7500 120 7500 150 {lab=rs}
 C {lab_wire.sym} 7500 135 3 0 {name=l191 lab=rs}
-C {sky130_fd_pr/res_high_po_1p41.sym} 7500 180 2 0 {name=RB L=128 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 7500 180 2 0 {name=RB L=116 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 7520 180 0 1 {name=l192 lab=vss}
-T {about 30 kOhm of the R1
+T {about 27 kOhm of the R1
 and R2 material, so the
 cell current goes as T/R} 7560 170 0 0 0.2 0.2 {}
 N 7500 210 7500 250 {lab=vss}

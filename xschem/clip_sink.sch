@@ -43,10 +43,10 @@ N 420 -140 480 -140 {lab=nd}
 N 480 -170 480 -140 {lab=nd}
 N 480 -140 480 -70 {lab=nd}
 C {lab_wire.sym} 480 -110 3 0 {name=l1 lab=nd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 1 {name=M4 W=9 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 1 {name=M4 W=1.5 L=2.4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l2 lab=vdd}
-T {matches M3} 130 -250 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -200 0 0 {name=M3 W=9 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M3, six M5 units} 130 -250 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -200 0 0 {name=M3 W=1.5 L=2.4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -200 0 1 {name=l3 lab=vdd}
 T {diode on the sense side,
 six units, so ng rests
@@ -179,34 +179,34 @@ N 1360 -50 1500 -50 {lab=x}
 N 1360 30 1360 60 {lab=sx}
 C {lab_wire.sym} 1360 -155 3 0 {name=l30 lab=px}
 C {lab_wire.sym} 1360 45 3 0 {name=l31 lab=sx}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=M5 W=6 L=2.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -200 0 0 {name=M5 W=1.5 L=2.4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1360 -230 1360 -250 {lab=vdd}
 C {lab_pin.sym} 1360 -250 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 1360 -200 0 1 {name=l33 lab=vdd}
 T {X at 4 Ic into Rc/4, four
-units as nf=4 fingers, since
-one wide device is not four
-units (narrow-width effect)} 1450 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -110 0 1 {name=M5C W=8 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+M7 units as mult=4, because
+the kit scales the corner Vth
+shift by each instance's W} 1450 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -110 0 1 {name=M5C W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 -110 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1400 -110 0 1 {name=l35 lab=vcp}
 T {cascode scaled with M5,
 so M5 and M7 see one Vds} 1450 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 0 0 1 {name=M6C W=2 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 0 0 1 {name=M6C W=0.5 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1400 0 0 1 {name=l37 lab=vcn}
 T {cascode scaled with M6,
 so M6 and M8 see one Vds} 1450 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 90 0 0 {name=M6 W=2.4 L=3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 90 0 0 {name=M6 W=0.6 L=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 90 0 1 {name=l38 lab=vss}
 N 1360 120 1360 140 {lab=vss}
 C {lab_pin.sym} 1360 140 0 1 {name=l39 lab=vss}
-T {X sink, four units as nf=4,
+T {X sink, four MB units,
 limits X sinking to 4 ib} 1450 80 0 0 0.2 0.2 {}
 T {gain-node clamp} 1720 -340 0 0 0.3 0.3 {}
 N 1760 -280 1760 -230 {lab=vdd}
 C {lab_pin.sym} 1760 -280 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=MR1 W=30 L=2.4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=MR1 W=1.5 L=2.4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 -200 0 1 {name=l41 lab=vdd}
 T {twenty M5 units at a tenth
 of Ic, so ra rests where

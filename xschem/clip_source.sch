@@ -54,8 +54,9 @@ C {lab_wire.sym} 220 -110 3 0 {name=l2 lab=nd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -200 0 1 {name=M3 W=9 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l3 lab=vdd}
 T {diode on the Y side, as the
-NMOS driver inverts, six units
-so ng rests at the M5 density} 130 -270 0 1 0.2 0.2 {}
+NMOS driver inverts, one 9 um
+device, since M5 runs above 4 Ic
+at the held point} 130 -270 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -200 0 0 {name=M4 W=9 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -200 0 1 {name=l4 lab=vdd}
 T {matches M3} 490 -268 0 0 0.2 0.2 {}
@@ -136,17 +137,17 @@ N 1720 170 1720 90 {lab=dn}
 N 1720 90 1740 90 {lab=dn}
 C {lab_wire.sym} 980 -155 3 0 {name=l16 lab=pdn}
 C {lab_wire.sym} 980 -40 3 0 {name=l17 lab=dn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -200 0 0 {name=M5 W=6 L=2.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -200 0 0 {name=M5 W=1.5 L=2.4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 1 {name=l18 lab=vdd}
-T {four units as nf=4 at 4 Ic,
+T {four units as mult=4 at 4 Ic,
 with M9 shifts ng down
 to the NMOS drivers} 1070 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -110 0 1 {name=M5C W=8 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -110 0 1 {name=M5C W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -110 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1020 -110 0 1 {name=l20 lab=vcp}
 T {cascode scaled with M5,
 as M10C with M10} 1070 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 90 0 1 {name=M9 W=2.4 L=3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 90 0 1 {name=M9 W=0.6 L=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 90 0 0 {name=l21 lab=vss}
 T {diode of M6 and M8, four
 units as M6, so dn rests
@@ -162,26 +163,26 @@ N 1380 120 1380 140 {lab=vss}
 C {lab_pin.sym} 1380 140 0 1 {name=l22 lab=vss}
 C {lab_wire.sym} 1380 -155 3 0 {name=l23 lab=px}
 C {lab_wire.sym} 1380 45 3 0 {name=l24 lab=sx}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 1 {name=M10 W=6 L=2.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 1 {name=M10 W=1.5 L=2.4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l25 lab=vdd}
 T {X source, four units of MP,
 limits X sourcing to 4 Ic} 1470 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -110 0 1 {name=M10C W=8 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -110 0 1 {name=M10C W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -110 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1420 -110 0 1 {name=l27 lab=vcp}
 T {cascode scaled with M10,
 so M10 and M11 see one Vds} 1470 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 1 {name=M6C W=2 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 1 {name=M6C W=0.5 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l29 lab=vcn}
 T {cascode scaled with M6,
 so M6 and M8 see one Vds} 1470 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 90 0 0 {name=M6 W=2.4 L=3 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 90 0 0 {name=M6 W=0.6 L=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 90 0 1 {name=l30 lab=vss}
 T {X driver at 4 Ic into Rc/4, four
-units as nf=4 fingers, since one
-wide device is not four units
-(narrow-width effect)} 1470 80 0 0 0.2 0.2 {}
+M8 units as mult=4, because the
+kit scales the corner Vth shift
+by each instance's W} 1470 80 0 0 0.2 0.2 {}
 
 N 1820 -200 1840 -200 {lab=pr}
 N 1840 -200 2040 -200 {lab=pr}
@@ -275,7 +276,7 @@ than weak inversion} 2510 80 0 0 0.2 0.2 {}
 T {gain-node clamp} 2840 -340 0 0 0.3 0.3 {}
 N 2880 -280 2880 -230 {lab=vdd}
 C {lab_pin.sym} 2880 -280 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -200 0 0 {name=MR1 W=30 L=2.4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -200 0 0 {name=MR1 W=1.5 L=2.4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2880 -200 0 1 {name=l61 lab=vdd}
 T {twenty M5 units at a tenth
 of Ic, so ra rests where

@@ -112,6 +112,8 @@ N 1000 30 1000 90 {lab=out}
 N 1000 150 1000 190 {lab=vss}
 N 1000 -50 1140 -50 {lab=out}
 N 1140 -50 1500 -50 {lab=out}
+N 1500 -50 1560 -50 {lab=out}
+N 1560 -50 1560 90 {lab=out}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -200 0 0 {name=M5 W=4 L=0.5 mult=28 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -200 0 1 {name=l14 lab=vdd}
 T {280 uA, short for gm
@@ -129,6 +131,8 @@ N 1140 190 1140 220 {lab=f3}
 N 1140 280 1140 295 {lab=fb}
 N 1140 295 1140 310 {lab=fb}
 N 1140 295 1500 295 {lab=fb}
+N 1500 295 1560 295 {lab=fb}
+N 1560 150 1560 295 {lab=fb}
 N 1140 370 1140 400 {lab=g1}
 N 1140 460 1140 480 {lab=vmb}
 N 1140 480 1500 480 {lab=vmb}
@@ -136,25 +140,29 @@ C {lab_wire.sym} 1140 25 3 0 {name=l16 lab=f1}
 C {lab_wire.sym} 1140 115 3 0 {name=l17 lab=f2}
 C {lab_wire.sym} 1140 205 3 0 {name=l18 lab=f3}
 C {lab_wire.sym} 1140 385 3 0 {name=l19 lab=g1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1140 -20 0 0 {name=RF1 L=110 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 -20 0 0 {name=RF1 L=220 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 1120 -20 0 0 {name=l20 lab=vss}
 T {Rf, one of three
-25 kOhm units} 1300 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1140 70 0 0 {name=RF2 L=110 mult=1 model=res_high_po_1p41 spiceprefix=X}
+50 kOhm units} 1300 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 70 0 0 {name=RF2 L=220 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 0 {name=l21 lab=vss}
 T {Rf, two of three} 1300 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1140 160 0 0 {name=RF3 L=110 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 160 0 0 {name=RF3 L=220 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 1120 160 0 0 {name=l22 lab=vss}
 T {Rf, three of three} 1300 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1140 250 0 0 {name=RF4 L=8 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 250 0 0 {name=RF4 L=16 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 1120 250 0 0 {name=l23 lab=vss}
-T {about 1.8 kOhm more, so the
+T {about 3.6 kOhm more, so the
 gain is 2.5 at 1 MHz with
 the typical loop gain} 1300 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1140 340 0 0 {name=RG1 L=110 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 340 0 0 {name=RG1 L=220 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 1120 340 0 0 {name=l24 lab=vss}
 T {Rg, one of two, same unit
 as Rf, so the ratio is 1.5} 1300 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1140 430 0 0 {name=RG2 L=110 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1140 430 0 0 {name=RG2 L=220 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 1120 430 0 0 {name=l25 lab=vss}
 T {Rg, two of two} 1300 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 120 0 0 {name=CF W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 65 fF across Rf,
+so Rf Cf matches Rg and the
+input capacitance of M2} 1600 100 0 0 0.2 0.2 {}
