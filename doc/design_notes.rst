@@ -282,7 +282,8 @@ EN low.
 
 startup_mismatch gives an equilibrium sigma of V1 of 3.3 to 8.5 mV over the
 ten fixed-seed samples at tt, against 1 mV, as the netlist changes the order
-of the devices and with it the draws (4.9 mV on the final netlist). Every
+of the devices and with it the draws (4.9 mV before the integrator tail
+reference of section 25, 3.2 mV after it). Every
 sample still starts within 11.6 us. ccii_loop over the same samples (``signoff
 sim signoff/titratedsine.toml ccii_loop --corner tt --samples 10``) shows the
 followers' own X-Y offsets spreading from -9.4 to +6.6 mV for integrator 2,
@@ -412,7 +413,8 @@ load mirror as six M5 units. The conductor bench then gave clip-level ratios
 of 1.002, 1.000 and 1.010 (tt, slow, fast) and ccii_loop an S2 offset of
 0.03, -0.04 and 0.16 mV. S3's load mirror stays one 9 um device, because six
 units there moved s3_offset to +0.42 to +0.46 mV. The fingers of section 15
-had matched at tt only.
+had matched at tt only. The reference cascode MPC of clip_source still sits
+in triode at fast (40 mV across it), which leaves S3's source 1 % high there.
 
 Copies made with mult share one mismatch draw in these models, so the
 mismatch runs see each such group as a single unit, which overstates its
@@ -430,4 +432,45 @@ gain of 1.5. The gain resistors were doubled (Rf about 156 kOhm and Rg about
 capacitance of the buffer's pair cut buffer_stability to 46.9 degrees at
 slow, so CF (about 65 fF, a 5.5 um MIM) across Rf balances Rg against that
 capacitance, and the margin is 71 to 84 degrees. held then gave -40.5 dBc at
-tt and -40.3 dBc at fast, with H2 of -45.4 and -43.9 dBc at OUT.
+tt and -40.3 dBc at fast, with H2 of -45.4 and -43.9 dBc at OUT, before the
+changes of section 26, and -40.5, -40.4 and -40.5 dBc (tt, slow, fast) after
+them.
+
+28. Outer slopes of the conductor
+=================================
+
+The conductor bench gives the outer slope above +E 5 % below the one below
+-E, against a window of 2 %. Each outer slope is about 0.25 G0, the load of
+R2 (about 1 G0) less S1 and the unclipped section (about 0.37 G0 each), so
+the window is about 0.005 G0. At tt the load's own conductance is 0.0092 G0
+higher at -120 mV than at +120 mV, S1's 0.0027 G0 and the unclipped
+section's 0.0023 G0. A sweep with the internal nodes saved traced 0.0073 G0
+of the load's part to integrator 2's X resistance, which rises from about
+250 to 490 Ohm as its class-A X current swings from 11.1 to 3.9 uA. The kit's
+res_high_po model has no voltage coefficient, and VM's own movement with V1
+costs about 0.0004 G0. S1's part has the same cause, its X current swinging
+1.35 uA on 2.5 uA.
+
+The following table gives the three attempts, with outer_slope_ratio from
+the conductor bench at tt, slow and fast.
+
++---+----------------------------------------------------+-----------------------+
+| # | Change                                             | outer_slope_ratio     |
++===+====================================================+=======================+
+| 1 | clipping leaves as units of their references       | 0.947, 0.967, 0.905   |
+|   | (section 26), integrators on the IBIAS mirrors     |                       |
++---+----------------------------------------------------+-----------------------+
+| 2 | as 1, with S1's X current doubled to 5 uA          | 0.956, 0.975, 0.924   |
++---+----------------------------------------------------+-----------------------+
+| 3 | as 1, with the integrator tail reference of        | 0.954, 0.963, 0.934   |
+|   | section 25                                         |                       |
++---+----------------------------------------------------+-----------------------+
+
+Attempt 2 put S1's loop at 43.3 to 45.3 degrees and was dropped. Matching
+the two outer slopes needs integrator 2's X resistance to move less with its
+current, through more X current or more first-stage gain in the integrators,
+which are drawn in int_pair. A scratch run that doubled both integrators'
+currents from the bias leaf alone took integrator 1's Z output out of its
+range (the other load on V1 rose from 0.003 to 0.019 G0). Unbalancing S2
+against S3 on purpose cannot follow the spread over corners, which is up to
+6 % against the 4 % window. The row stays open with 0.934 at fast.

@@ -119,14 +119,16 @@ row is unmet it also stands in signoff/pending.
    * - 14
      - S2 and S3 are unlike circuits, so the two halves of the cycle differ.
      - The same lvt pair, tail, units and density in both clipping leaves.
-     - outer_slope_match (0.936 to 0.946) and clip_level_match (0.962 to
-       1.053) from the conductor bench, and s2_offset (0.69 mV at fast) from
-       ccii_loop, are open; s3_offset is met.
+     - clip_level_match from the conductor bench and s2_offset and s3_offset
+       from ccii_loop, met once every ratio device was drawn as units of its
+       reference (design failures, section 26). outer_slope_match stays open
+       after three attempts (design failures, section 28).
    * - 15
      - The plan's HD3 was 5 dB optimistic.
      - thd_stretch after findings 13 and 14.
-     - thd_stretch, -37.2 dBc at fast, with three measured states in
-       doc/runs.rst, section 5; open.
+     - thd_stretch from held, met at every corner once the integrators' phase
+       was held and the buffer's midrail carried half the signal current
+       (runs outside CI, section 5).
    * - 16
      - The clipped follower's gain node runs to the rail.
      - A replica clamp on each clipping section's gain node (design failures,
@@ -143,12 +145,12 @@ row is unmet it also stands in signoff/pending.
      - The trim range is not centred.
      - 55 fixed units and a resistor unit set on the extracted core.
      - freq_trimmed; slow trims at FTRIM 5 and fast at 58, and both passive
-       crossings inside the range (doc/runs.rst, section 2).
+       crossings inside the range (runs outside CI, section 2).
    * - 19
      - Leaf schematics were generated label lists.
      - Every leaf drawn in xschem with wires; the generator and its lists
        removed.
-     - The netlist comparison of doc/runs.rst, section 4.
+     - The netlist comparison of the runs outside CI, section 4.
    * - 20
      - Ic is scaled by channel length.
      - Units of one size, fed by a stack of input units (design failures,

@@ -28,38 +28,35 @@ decks that signoff wrote for the fast and slow corners, with the resistor and
 capacitor parameter files swapped: ff at 1.98 V and 70 C with res and cap
 high, and ss at 1.62 V and 0 C with res and cap low. The table below gives the
 figures. FTRIM 32 frequency and code are those of osc at the crossing's supply
-and temperature. The crossings were run before the bank units were spaced
-apart (design failures, section 23), which moved every frequency by about
-0.4 % and the other figures at the corners by little (limit_cycle at fast
-from 0.62 to 0.68 %, ccii_stability at fast from 50.0 to 50.2 degrees).
+and temperature.
 
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | Bench       | Figure                | ff, 1.62 V, 70 C | ff, res and cap    | ss, res and cap    |
 |             |                       |                  | high               | low                |
 +=============+=======================+==================+====================+====================+
-| hold        | offset_mv             | -5.29            | -4.82              | -5.20              |
+| hold        | offset_mv             | -5.00            | -4.72              | -5.13              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| ccii_loop   | phase_margin_deg      | 54.7             | 51.3               | 55.6               |
+| ccii_loop   | phase_margin_deg      | 54.7             | 51.4               | 55.6               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| buffer_loop | phase_margin_deg      | 69.9             | 69.0               | 69.7               |
+| buffer_loop | phase_margin_deg      | 71.2             | 81.0               | 72.6               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | period_spread_pct     | 0.0024           | 0.0014             | 0.0013             |
+| osc         | period_spread_pct     | 0.0012           | 0.0007             | 0.0013             |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | cycle_spread_pct      | 0.62             | 0.70               | 0.018              |
+| osc         | cycle_spread_pct      | 0.45             | 0.61               | 0.011              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | freq_mhz at FTRIM 32  | 1.22             | 0.717              | 1.273              |
+| osc         | freq_mhz at FTRIM 32  | 1.201            | 0.713              | 1.267              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | trim code of the law  | 55               | 3                  | 60                 |
+| osc         | trim code of the law  | 53               | 2                  | 59                 |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | sigma_omega           | 0.104            | 0.101              | 0.080              |
+| osc         | sigma_omega           | 0.079            | 0.088              | 0.078              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | a_over_e              | 3.95             | 3.31               | 2.52               |
+| osc         | a_over_e              | 2.62             | 2.75               | 2.42               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
 
-Every locked row held at every crossing. The hold offset keeps at least
-0.42 mV to both limits of -5.6 and -4.4 mV, and both passive crossings trim
-inside the range. a_over_e misses at both ff crossings, as it does at the
-fast corner, and stands in signoff/pending.
+Every locked row held at every crossing, and so did sigma_omega and
+a_over_e. The hold offset keeps at least 0.72 mV to both limits of -6 and
+-4 mV, and both passive crossings trim inside the range, ff with res and cap
+high at code 2.
 
 3. CI time
 ==========
@@ -115,22 +112,39 @@ the source netlist carried a wrong value and the drawn expressions are kept.
 5. THD stretch attempts
 =======================
 
-The stretch row asks for -40 dBc at OUT after trim. Three states of the design
-were measured with ``signoff sim signoff/titratedsine.toml held --corner
-fast``, the corner with the highest THD. None of them held sigma/omega near
-0.07 at every corner, which the stretch needs, so none was a targeted attempt
-at it. The table below gives the figures at the four supply and temperature
-points of the fast corner.
+The stretch row asks for -40 dBc at OUT after trim. Each state below was
+measured with ``signoff sim signoff/titratedsine.toml held`` at the corners
+named, with int_pair from its extracted layout. The first three states were
+measured before the stretch was aimed at and none held sigma/omega near
+0.07 at every corner. The attempts that followed were aimed at it. The table
+gives THD and H2 at OUT at the corner's own supply and temperature.
 
-+---+---------------------------------------------+------------------+-----------------+
-| # | Design                                      | THD (dBc)        | H2 at OUT (dBc) |
-+===+=============================================+==================+=================+
-| 1 | clipping sections at 4 Ic, schematic        | -37.6 to -39.4   | not measured    |
-+---+---------------------------------------------+------------------+-----------------+
-| 2 | first extracted int_pair, 22 um compensation| -35.3 to -39.3   | -35.9 to -42.0  |
-+---+---------------------------------------------+------------------+-----------------+
-| 3 | short X wiring, 19 um compensation, RN1 27  | -36.8 to -38.7   | -38.0 to -41.3  |
-+---+---------------------------------------------+------------------+-----------------+
++---+-------------------------------------------------+-------------------------+-------------------------+
+| # | Design                                          | THD (dBc), tt/slow/fast | H2 (dBc), tt/slow/fast  |
++===+=================================================+=========================+=========================+
+| 1 | clipping sections at 4 Ic, schematic            | fast -37.6 to -39.4     | not measured            |
++---+-------------------------------------------------+-------------------------+-------------------------+
+| 2 | first extracted int_pair, 22 um compensation    | fast -35.3 to -39.3     | fast -35.9 to -42.0     |
++---+-------------------------------------------------+-------------------------+-------------------------+
+| 3 | short X wiring, 19 um compensation, RN1 27      | -38.7, -38.9, -37.2     | fast -38.0 to -41.3     |
++---+-------------------------------------------------+-------------------------+-------------------------+
+| A | integrator reference (design failures, section  | -39.1, -39.2, -38.3     | -42.8, not kept, -40.9  |
+|   | 25), sigma/omega 0.077 to 0.083                 |                         |                         |
++---+-------------------------------------------------+-------------------------+-------------------------+
+| B | A with RB at 120 um, sigma/omega 0.072 to 0.079 | no figure               | no figure               |
++---+-------------------------------------------------+-------------------------+-------------------------+
+| C | A with the buffer's gain network doubled and CF | -40.5, not run, -40.3   | -45.4, not run, -43.9   |
+|   | (design failures, section 27)                   |                         |                         |
++---+-------------------------------------------------+-------------------------+-------------------------+
+| D | C with the clipping leaves as units and only    | -40.5, -40.4, -40.5     | -45.4, -45.9, -43.6     |
+|   | the integrator tails on the reference (final)   |                         |                         |
++---+-------------------------------------------------+-------------------------+-------------------------+
 
-The second harmonic leads at 70 C in every state, so the stretch waits for the
-clip levels and outer slopes of S2 and S3 to match within 2 %.
+In attempt A the second harmonic at OUT at fast (-40.9 dBc) was 4.7 dB above
+V2's own (-45.6 dBc), and the buffer's midrail VMB swung 13.6 mV peak to peak
+with 0.93 mV of second harmonic, which attempt C removed. Attempt B lowered
+the growth rate and A/E together, and at fast the amplitude at ATRIM 4 fell to
+192 mV, which no ATRIM code brings within half a step of 250 mV, so held
+stopped with an error. In the final design the worst of the four supply and
+temperature points of each corner is -40.30 dBc (tt), -40.14 dBc (slow) and
+-40.18 dBc (fast), so the stretch is met with little margin.

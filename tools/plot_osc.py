@@ -30,7 +30,7 @@ OUTSIDE = 0.15      # V, on both states
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ftrim", type=int, default=26)
-    parser.add_argument("--atrim", type=int, default=3)
+    parser.add_argument("--atrim", type=int, default=4)
     arguments = parser.parse_args()
 
     folder = ROOT / "build/plots"

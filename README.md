@@ -43,7 +43,7 @@ netlist is made by `make netlists`.
 | clip_source | xschem/clip_source.sch | S3: the same pair, density and clamp, NMOS X driver against a 4 Ic source, X sourcing clipped |
 | midrail | xschem/midrail.sch | core midrail follower, the CCII+ voltage path with a short X driver and no Z |
 | midrail_buffer | xschem/midrail_buffer.sch | the buffer's midrail follower, as midrail with a larger compensation capacitor for its light load |
-| bias | xschem/bias.sch | cascoded mirrors from IBIAS, Ic from a divider of units of one size with its ATRIM bits, and a constant-gm reference for both integrators |
+| bias | xschem/bias.sch | cascoded mirrors from IBIAS, Ic from a divider of units of one size with its ATRIM bits, and a constant-gm reference for both integrators' tails |
 | trim_switch | xschem/trim_switch.sch | switch at one bank unit's bottom plate |
 | out_buffer | xschem/out_buffer.sch | two-stage Miller amplifier, gain 2.5 by res_high_po, class-A output |
 | int_pair | spice/int_pair.spice, layout/int_pair.tcl | both integrators, both 6-bit banks, hold gates and divider, and the resistor array (netlist typed out by tools/mkintpair.py); the drawn core |
@@ -108,10 +108,11 @@ planted layout fault fails LVS, and on the extracted banks bank_msb_step is
 
 The plots below come from `make plots` (tools/plot_osc.py, which needs
 matplotlib), two runs at tt of this design with the extracted int_pair, FTRIM
-26 and ATRIM 3. The first shows OUT from enable, the second the phase portrait
+26 and ATRIM 4. The first shows OUT from enable, the second the phase portrait
 of V1 and V2 from the hold kick and from a start outside the cycle. The small
-ripple where V1 leaves -E is S2 returning from clip, because the gain-node
-clamp is not built yet.
+ripple where V1 rises through -E is S2 returning from clip. Its gain-node
+clamp holds the node about 0.05 V below the rail at tt, short of the knee of
+its linear range.
 
 ![start-up at tt](doc/startup_tt.png)
 
