@@ -351,16 +351,18 @@ spread of 1.07 % at fast.
 While a clipping section is clipped, its X driver M5 is off and the load
 mirror drives the gain node ng to the rail, 0.26 V above the knee of the
 linear range at tt and 0.12 V above it at fast. Each clipping leaf now has a
-clamp on ng: MR1, twenty M5 units at about a tenth of Ic, sets ra where M5 is
+clamp on ng: MR1, twenty M5 units at about a seventh of Ic, sets ra where M5 is
 nearly off, and MCL, a follower matched to the level shift MR2, takes the
 load mirror's excess from ng once ng passes ra. The conductor bench gives a
-gain-node peak of 1.734 V at tt (1.788 V before) and 1.955 V at fast (1.967 V).
+gain-node peak of 1.723 V at tt (1.788 V before) and 1.951 V at fast (1.967 V).
 
 A replica clamp cannot hold ng much closer to the knee, because its follower
 turns on exponentially. Variants that held ng 50 to 100 mV lower at tt moved
 each section's Z current near the breakpoint by 3 to 4 % of Ic. The one kept
-moves it by at most 1.1 % of Ic at tt and 0.5 % at fast, and changed
-a_over_e and sigma_omega by less than 1 % in osc at tt and fast. The clamp
+moved it by at most 1.1 % of Ic at tt and 0.5 % at fast, and changed
+a_over_e and sigma_omega by less than 1 % in osc at tt and fast, with the
+first MI of section 29, which carried about a quarter less current than the
+one drawn now. The clamp
 does not move the clip levels (the Z current beyond the breakpoints is
 unchanged within 0.1 %).
 
@@ -474,3 +476,14 @@ currents from the bias leaf alone took integrator 1's Z output out of its
 range (the other load on V1 rose from 0.003 to 0.019 G0). Unbalancing S2
 against S3 on purpose cannot follow the spread over corners, which is up to
 6 % against the 4 % window. The row stays open with 0.934 at fast.
+
+29. Operating point at zero supply
+==================================
+
+The retrim bench ramps every supply from zero, so its transient starts from an
+operating point with the whole macro unpowered. With the clamp's current sink
+MI drawn as W=0.42 L=20, that operating point failed at the slow corner (gmin
+and source stepping both failed) and the bench gave no figures, while tt and
+fast ran. Without MI it converged, and so did W=0.5 L=20 and W=0.6 L=20.
+MI is now W=0.6 L=20, the width of its reference unit and the longest length
+that the kit's nfet_01v8 models bin, about a seventh of ib.

@@ -134,7 +134,7 @@ row is unmet it also stands in signoff/pending.
      - A replica clamp on each clipping section's gain node (design failures,
        section 24).
      - The conductor bench prints each clipping section's gain-node swing,
-       1.734 V at tt against 1.788 V without the clamp.
+       1.723 V at tt against 1.788 V without the clamp.
    * - 17
      - Hold offset centred 0.6 to 1 mV low.
      - The divider is VM/204, which centres the hold with the follower's

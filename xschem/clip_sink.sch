@@ -208,7 +208,7 @@ N 1760 -280 1760 -230 {lab=vdd}
 C {lab_pin.sym} 1760 -280 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=MR1 W=1.5 L=2.4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 -200 0 1 {name=l41 lab=vdd}
-T {twenty M5 units at a tenth
+T {twenty M5 units at a seventh
 of Ic, so ra rests where
 M5 is nearly off} 1800 -250 0 0 0.2 0.2 {}
 N 1720 -200 1700 -200 {lab=ra}
@@ -229,11 +229,11 @@ N 1760 -50 1760 0 {lab=vr}
 N 1760 0 1760 60 {lab=vr}
 N 1760 0 2080 0 {lab=vr}
 C {lab_wire.sym} 1960 0 0 0 {name=l44 lab=vr}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 90 0 0 {name=MI W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 90 0 0 {name=MI W=0.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 90 0 0 {name=l45 lab=ib}
 C {lab_pin.sym} 1760 90 0 1 {name=l46 lab=vss}
 T {long device, about a
-tenth of ib} 1800 80 0 0 0.2 0.2 {}
+seventh of ib} 1800 80 0 0 0.2 0.2 {}
 N 1760 120 1760 190 {lab=vss}
 C {lab_pin.sym} 1760 190 0 1 {name=l47 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MCL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -278,7 +278,7 @@ N 2880 -280 2880 -230 {lab=vdd}
 C {lab_pin.sym} 2880 -280 0 1 {name=l60 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -200 0 0 {name=MR1 W=1.5 L=2.4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2880 -200 0 1 {name=l61 lab=vdd}
-T {twenty M5 units at a tenth
+T {twenty M5 units at a seventh
 of Ic, so ra rests where
 M5 is nearly off} 2920 -250 0 0 0.2 0.2 {}
 N 2840 -200 2820 -200 {lab=ra}
@@ -299,11 +299,11 @@ N 2880 -50 2880 0 {lab=vr}
 N 2880 0 2880 60 {lab=vr}
 N 2880 0 3200 0 {lab=vr}
 C {lab_wire.sym} 3080 0 0 0 {name=l64 lab=vr}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 90 0 0 {name=MI W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 90 0 0 {name=MI W=0.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 90 0 0 {name=l65 lab=ib}
 C {lab_pin.sym} 2880 90 0 1 {name=l66 lab=vss}
 T {long device, about a
-tenth of ib} 2920 80 0 0 0.2 0.2 {}
+seventh of ib} 2920 80 0 0 0.2 0.2 {}
 N 2880 120 2880 190 {lab=vss}
 C {lab_pin.sym} 2880 190 0 1 {name=l67 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 0 0 0 {name=MCL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
