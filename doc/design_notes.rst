@@ -475,7 +475,9 @@ which are drawn in int_pair. A scratch run that doubled both integrators'
 currents from the bias leaf alone took integrator 1's Z output out of its
 range (the other load on V1 rose from 0.003 to 0.019 G0). Unbalancing S2
 against S3 on purpose cannot follow the spread over corners, which is up to
-6 % against the 4 % window. The row stays open with 0.934 at fast.
+6 % against the 4 % window. The design as drawn, with the integrators' X
+currents back on the IBIAS mirrors (section 25), gives 0.947, 0.967 and 0.902,
+and the row stays open.
 
 29. Operating point at zero supply
 ==================================

@@ -139,8 +139,8 @@ row is unmet it also stands in signoff/pending.
      - Hold offset centred 0.6 to 1 mV low.
      - The divider is VM/204, which centres the hold with the follower's
        offset counted.
-     - hold_offset on the extracted core, -4.91 to -5.10 mV, and -4.82 to
-       -5.29 mV at the crossings.
+     - hold_offset on the extracted core, -4.92 to -5.11 mV, and -4.72 to
+       -5.13 mV at the crossings.
    * - 18
      - The trim range is not centred.
      - 55 fixed units and a resistor unit set on the extracted core.
@@ -155,12 +155,12 @@ row is unmet it also stands in signoff/pending.
      - Ic is scaled by channel length.
      - Units of one size, fed by a stack of input units (design failures,
        section 18).
-     - atrim_table from the bias bench, within 0.14 % at tt and 0.6 % at fast
-       and 70 C of the law that the trim uses.
+     - atrim_table from the bias bench, within 0.14 % at tt and 0.51 % at
+       fast of the law that the trim uses, at the corner, 0 C and 70 C.
    * - 21
      - The S3 follower had 48.8 degrees at slow.
      - The clipping leaves and the in-place measurement.
-     - ccii_stability on the extracted core, 50.2 degrees or more.
+     - ccii_stability on the extracted core, 50.7 degrees or more.
    * - 22
      - Resistor widths that the kit does not draw.
      - Every res_high_po at a kit width, named by its width-specific device.

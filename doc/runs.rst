@@ -63,13 +63,13 @@ high at code 2.
 
 .ci/run prints the wall time of the test command on its last line. On a
 clean clone with an empty HOME and a copy of the shared folder beside it, on
-the 8-core machine, the test command took 481 s. It builds the netlists, the
+the 8-core machine, the test command took 651 s. It builds the netlists, the
 int_pair layout and its LVS netlist, runs pytest (87 tests) and runs ``signoff
-run`` on both configurations. int_pair's spec group took 69 s and
-titratedsine's 393 s, with its 31 rows, the mismatch samples and its planted
+run`` on both configurations. int_pair's spec group took 65 s and
+titratedsine's 567 s, with its 32 rows, the mismatch samples and its planted
 fault. The whole of .ci/run, with the apt and pip installs, took about
-15 minutes. int_pair ended with SIGNOFF PASS and titratedsine with SIGNOFF
-OPEN.
+11 minutes. int_pair ended with SIGNOFF PASS and titratedsine with SIGNOFF
+OPEN, with 28 of 32 rows met and the other four in signoff/pending.
 
 4. Schematic netlist comparison
 ===============================
@@ -136,7 +136,7 @@ gives THD and H2 at OUT at the corner's own supply and temperature.
 | C | A with the buffer's gain network doubled and CF | -40.5, not run, -40.3   | -45.4, not run, -43.9   |
 |   | (design failures, section 27)                   |                         |                         |
 +---+-------------------------------------------------+-------------------------+-------------------------+
-| D | C with the clipping leaves as units and only    | -40.5, -40.4, -40.5     | -45.4, -45.9, -43.6     |
+| D | C with the clipping leaves as units and only    | -40.6, -40.5, -40.5     | -45.4, -45.9, -43.6     |
 |   | the integrator tails on the reference (final)   |                         |                         |
 +---+-------------------------------------------------+-------------------------+-------------------------+
 
@@ -145,6 +145,7 @@ V2's own (-45.6 dBc), and the buffer's midrail VMB swung 13.6 mV peak to peak
 with 0.93 mV of second harmonic, which attempt C removed. Attempt B lowered
 the growth rate and A/E together, and at fast the amplitude at ATRIM 4 fell to
 192 mV, which no ATRIM code brings within half a step of 250 mV, so held
-stopped with an error. In the final design the worst of the four supply and
-temperature points of each corner is -40.30 dBc (tt), -40.14 dBc (slow) and
--40.18 dBc (fast), so the stretch is met with little margin.
+stopped with an error. State D is from the clean-clone CI run of section 3.
+Its worst of the four supply and temperature points of each corner is
+-40.35 dBc (tt), -40.22 dBc (slow) and -40.20 dBc (fast), so the stretch is
+met with little margin.

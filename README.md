@@ -61,47 +61,51 @@ Every bench of the macro simulates int_pair from its extracted layout.
 ## 2. Results
 
 The table below gives each row of the specification and the project's own
-rows from one `signoff run signoff/titratedsine.toml` on this design. int_pair
-is simulated from its extracted layout (Magic, capacitance), and the leaves
-from their schematics with estimated wire loads. No figure comes from a model.
-The frequency rows are at 1.8 V and 27 C at the corner's process. freq_drift
-and the held rows are the worst of 1.62 V and 1.98 V at 0 C and 70 C, with the
-codes trimmed at 1.8 V and 27 C.
+rows from the `signoff run signoff/titratedsine.toml` of one clean-clone
+.ci/run on this design. int_pair is simulated from its extracted layout
+(Magic, capacitance), and the leaves from their schematics with estimated wire
+loads. No figure comes from a model. The frequency rows are at 1.8 V and 27 C
+at the corner's process. The codes are trimmed at 1.8 V and 27 C and then
+held. freq_drift is the worst of 1.62 V and 1.98 V at 0 C and 70 C, and the
+other held rows are at the corner's own supply and temperature (1.8 V and
+27 C, 1.62 V and 0 C, 1.98 V and 70 C).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| freq_trimmed (MHz) | 0.99 to 1.01 | 0.9987 | 0.9995 | 1.0020 | trim |
-| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9952 to 1.0043 | | | trim |
-| freq_drift, worst point (%) | -6 to 6 | -2.21 | -2.16 | -2.34 | held |
-| amplitude (mV) | 200 to 300 | 246.5 | 234.3 | 275.0 | held |
-| thd (dBc) | at most -30 | -38.7 | -38.9 | -37.2 | held |
-| thd_stretch (dBc), stretch | at most -40 | -38.7, missed | -38.9, missed | -37.2, missed | held |
-| startup (us) | at most 20 | 7.88 | 8.38 | 8.88 | held |
-| supply_current (uA) | at most 650 | 519.2 | | | supply |
+| freq_trimmed (MHz) | 0.99 to 1.01 | 0.9989 | 1.0050 | 0.9975 | trim |
+| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9962 to 1.0039 | | | trim |
+| freq_drift, worst point (%) | -6 to 6 | -2.69 | -2.73 | -2.76 | held |
+| amplitude (mV) | 200 to 300 | 243.1 | 246.6 | 251.1 | held |
+| thd (dBc) | at most -30 | -40.56 | -40.53 | -40.48 | held |
+| thd_stretch (dBc), stretch | at most -40 | -40.56 | -40.53 | -40.48 | held |
+| startup (us) | at most 20 | 8.07 | 7.76 | 8.75 | held |
+| supply_current (uA) | at most 650 | 532.9 | | | supply |
 | oscillation_typical (%) | at most 0.1 | below 0.001 | | | osc |
-| limit_cycle (%) | at most 1 | 0.077 | 0.0065 | 0.68 | osc |
-| hold_offset (mV) | -6 to -4 | -4.97 | -4.91 | -5.10 | hold |
-| buffer_stability (deg) | at least 45 | 68.7 | 66.7 | 70.0 | buffer_loop |
-| ccii_stability (deg) | at least 45 | 51.9 | 52.9 | 50.2 | ccii_loop |
+| limit_cycle (%) | at most 1 | 0.046 | 0.0064 | 0.45 | osc |
+| hold_offset (mV) | -6 to -4 | -4.92 | -5.11 | -4.92 | hold |
+| buffer_stability (deg) | at least 45 | 76.2 | 83.9 | 71.5 | buffer_loop |
+| ccii_stability (deg) | at least 45 | 51.9 | 52.9 | 50.7 | ccii_loop |
 | model_agreement, trim_monotonic, trim_step_stretch | | not built | not built | not built | model |
-| sigma_omega (project) | 0.07 to 0.11 | 0.092 | 0.077 | 0.103 | osc |
-| a_over_e (project) | 2.21 to 2.81 | 2.84, missed | 2.30 | 3.94, missed | osc |
-| s3_breakpoint (project) | 0.9 to 1.1 | 0.985 | 0.950 | 1.033 | osc |
-| section_conductance (project) | at least 0.97 | 0.990 | 0.993 | 0.984 | conductor |
-| outer_slope_match (project) | 0.98 to 1.02 | 0.946, missed | 0.937, missed | 0.936, missed | conductor |
-| clip_level_match (project) | 0.98 to 1.02 | 1.002 | 0.962, missed | 1.053, missed | conductor |
-| s2_offset, s3_offset (project, mV) | -0.5 to 0.5 | 0.45, -0.01 | 0.29, 0.03 | 0.69 missed, -0.04 | ccii_loop |
-| release_injection_v1, v2 (project, mV) | -0.5 to 0.5 | -0.22, -0.31 | -0.16, -0.26 | -0.33, -0.36 | retrim |
-| retrim_startup (project, us) | at most 20 | 8.52 | 12.13 | 10.15 | retrim |
+| sigma_omega (project) | 0.07 to 0.11 | 0.084 | 0.085 | 0.079 | osc |
+| a_over_e (project) | 2.21 to 2.81 | 2.56 | 2.53 | 2.62 | osc |
+| s3_breakpoint (project) | 0.9 to 1.1 | 0.988 | 0.985 | 0.996 | osc |
+| section_conductance (project) | at least 0.97 | 0.990 | 0.993 | 0.985 | conductor |
+| outer_slope_match (project) | 0.98 to 1.02 | 0.947, missed | 0.967, missed | 0.902, missed | conductor |
+| clip_level_match (project) | 0.98 to 1.02 | 1.002 | 1.000 | 1.010 | conductor |
+| s2_offset, s3_offset (project, mV) | -0.5 to 0.5 | 0.03, -0.02 | -0.04, 0.04 | 0.15, -0.06 | ccii_loop |
+| release_injection_v1, v2 (project, mV) | -0.5 to 0.5 | -0.21, -0.33 | -0.15, -0.24 | -0.28, -0.49 | retrim |
+| retrim_startup (project, us) | at most 20 | 8.57 | 10.94 | 7.19 | retrim |
 | atrim_table (project, %) | at most 1 | 0.14 | 0.15 | 0.51 | bias |
-| equilibrium_sigma (project, mV), 10 samples | at most 1 | 4.9, missed | | | startup_mismatch |
-| startup_samples (project, us), 10 samples | at most 20 | 5.32 to 9.74 | | | startup_mismatch |
+| reference_start (project) | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | bias |
+| equilibrium_sigma (project, mV), 10 samples | at most 1 | 3.2, missed | | | startup_mismatch |
+| startup_samples (project, us), 10 samples | at most 20 | 6.52 to 11.27 | | | startup_mismatch |
 
-The trimmed codes are FTRIM 26, 5 and 58 with ATRIM 3 at tt, slow and fast.
-The untrimmed frequency at FTRIM 32 is 0.943, 0.745 and 1.215 MHz (osc, at
-the corner's supply and temperature). The retrim rows and the held and
-cleared states of the retrim bench are all met. int_pair's own configuration
-ends SIGNOFF PASS (signoff run signoff/int_pair.toml): DRC and LVS pass, the
+The trimmed codes are FTRIM 26, 5 and 58 with ATRIM 4, 3 and 6 at tt, slow
+and fast. The untrimmed frequency at FTRIM 32 is 0.941, 0.750 and 1.203 MHz
+(osc, at the corner's supply and temperature). The retrim rows and the held
+and cleared states of the retrim bench are all met. The V2 release step at
+fast (-0.49 mV) lies close to its limit. int_pair's own configuration ends
+SIGNOFF PASS (signoff run signoff/int_pair.toml): DRC and LVS pass, the
 planted layout fault fails LVS, and on the extracted banks bank_msb_step is
 1.007 or more, the largest off-unit residual 2.16 %, its spread between bits
 0.74 % and the smallest step 0.97 of the mean. Its area is 98,065 um2.
