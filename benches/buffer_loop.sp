@@ -72,10 +72,10 @@ rload    out      vret     10k
 vret     vret     0        0.9
 cload    out      0        20p
 
-* loop break, closed at DC and open at AC
-lbreak   fb       inn      1g
-cbreak   inn      vac      1
-vac      vac      0        dc 0 ac 1
+* Injection at the inverting input, by voltage in series and by current into
+* inn, so that the loop gain counts the load of the pair's gate on the network.
+vz       fb       inn      dc 0 ac 0
+iinj     0        inn      dc 0 ac 0
 
 .control
 set num_threads=1
@@ -84,10 +84,20 @@ set num_threads=1
 * Loop gain
 * ==============================================================================
 
-save v(fb) v(inn)
+save v(fb) v(inn) i(vz)
+alter @vz[acmag] = 1
 ac dec 50 1k 1g
+let tv = -v(fb)/v(inn)
+set voltage_plot = $curplot
 
-let loop      = -v(fb)/v(inn)
+alter @vz[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 50 1k 1g
+let ti = -i(vz)/(1 + i(vz))
+let tv = {$voltage_plot}.tv
+
+* Middlebrook's combination of the two injections
+let loop      = (tv*ti - 1)/(tv + ti + 2)
 let loop_db   = db(loop)
 let loop_deg  = 180/pi*cph(loop)
 
@@ -122,9 +132,8 @@ echo "unity_gain_mhz = $&unity_mhz"
 * Closed loop at 1 MHz
 * ==============================================================================
 
-* Shrink the break so the loop closes for the transient.
-alter @lbreak[inductance] = 1e-12
-alter @cbreak[capacitance] = 1e-18
+* Both injections are zero again, so the loop is closed for the transient.
+alter @iinj[acmag] = 0
 
 save v(out) v(inp) i(vsense)
 tran 1n 20u 10u 1n

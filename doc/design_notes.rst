@@ -394,9 +394,15 @@ follow the cell. RB sets the level. Runs at L = 112 um and 120 um gave A/E of
 2.49 to 2.57 and 2.56 to 2.66, and sigma/omega of 0.078 to 0.084 and 0.080
 to 0.086, and L = 116 um was kept between them.
 
-A leak from the IBIAS reference keeps the cell from resting at zero current,
-and the bias bench ramps the supply from zero and shows the tail current
-settling on its DC value at every corner (row reference_start).
+A leak from the IBIAS reference (MST) keeps the cell from resting at zero
+current. It adds 3.9 to 6.5 % to the cell's current over the corners, 0 to
+70 C and 1.62 to 1.98 V, and raises the tail current by 2.4 % at fast and
+4.0 % at slow, and RB was set with it in place. The bias bench ramps the
+supply from zero and shows the tail current settling on its DC value at every
+corner (row reference_start). With the cell broken open at pg and MGB's gate
+swept at ss and ff, 0, 27 and 70 C and 1.62, 1.8 and 1.98 V, each case had one
+operating point, and the cell also settled with a 1 ms supply ramp, a 10 ns
+step, and IBIAS arriving 100 us after the supply.
 
 26. Corner threshold shift by device width
 ==========================================
@@ -418,9 +424,11 @@ units there moved s3_offset to +0.42 to +0.46 mV. The fingers of section 15
 had matched at tt only. The reference cascode MPC of clip_source still sits
 in triode at fast (40 mV across it), which leaves S3's source 1 % high there.
 
-Copies made with mult share one mismatch draw in these models, so the
-mismatch runs see each such group as a single unit, which overstates its
-mismatch.
+The kit scales each instance's mismatch draw by its total area, mult
+included, so a group drawn with mult keeps the mismatch of its whole area in
+the mismatch runs. A 200-sample run at tt gave a current sigma of 1.32 % for
+one nfet instance with mult=8 and 1.25 % for eight separate instances,
+against 3.69 % for one unit.
 
 27. Second harmonic from the buffer's midrail
 =============================================
@@ -430,10 +438,10 @@ against -45.6 dBc on V2. The buffer's gain network returns about 2 uA of
 signal current to VMB, whose follower then swung 13.6 mV peak to peak with
 0.93 mV of second harmonic, and the gain network passes VMB to OUT with a
 gain of 1.5. The gain resistors were doubled (Rf about 156 kOhm and Rg about
-102 kOhm), which halves that current. The larger resistors with the input
-capacitance of the buffer's pair cut buffer_stability to 46.9 degrees at
+102 kOhm), which halves that current. The larger resistors, with their own
+capacitance and the pair's gate at fb, put buffer_stability at 41 degrees at
 slow, so CF (about 65 fF, a 5.5 um MIM) across Rf balances Rg against that
-capacitance, and the margin is 71 to 84 degrees. held then gave -40.5 dBc at
+capacitance, and the margin is 65 to 79 degrees. held then gave -40.5 dBc at
 tt and -40.3 dBc at fast, with H2 of -45.4 and -43.9 dBc at OUT, before the
 changes of section 26, and -40.5, -40.4 and -40.5 dBc (tt, slow, fast) after
 them.
@@ -489,3 +497,18 @@ and source stepping both failed) and the bench gave no figures, while tt and
 fast ran. Without MI it converged, and so did W=0.5 L=20 and W=0.6 L=20.
 MI is now W=0.6 L=20, the width of its reference unit and the longest length
 that the kit's nfet_01v8 models bin, about a seventh of ib.
+
+30. Buffer loop measured at a loaded break
+==========================================
+
+buffer_loop broke the buffer's loop with a large inductor from fb to the
+inverting input and drove that input through a large capacitor. The network
+at fb then no longer saw the gate of the buffer's pair, which the doubled
+gain network of section 27 drives, and the bench gave 76 to 84 degrees where
+the loop has 65 to 79. The bench now injects at the inverting input twice, by
+a voltage in series and by a current into the node, and combines the two by
+Middlebrook's method, which needs no break. The same combination reproduced
+a loaded toy loop to within 1e-12 in a scratch run. buffer_stability is now
+70.7, 79.3 and 64.7 degrees (tt, slow, fast), and 41 degrees at slow without
+CF.
+

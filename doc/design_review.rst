@@ -181,3 +181,86 @@ row is unmet it also stands in signoff/pending.
      - monotonic counts a step only at half a mean step or more.
      - bank_msb_step of int_pair, 1.007 or more on the extracted banks; the
        model, trim_monotonic and the MSB fault are not built yet.
+
+4. Review of the closing changes
+================================
+
+The changes made to close the corners were reviewed by a reviewer who had no
+part in them, with the specification, the plan and the changed files: the
+constant-gm reference of the integrator tails, the clipping leaves' clamp and
+unit mirrors, and the buffer's doubled gain network with CF. The reviewer
+worked the cases on copies of the decks at ss and ff, 0, 27 and 70 C and
+1.62 to 1.98 V. Findings 26 to 30 came from the closing runs themselves and
+31 to 34 from that review.
+
+The following table gives the findings and their coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 26
+     - The integrators' phase at 1 MHz moved from -1.5 to -5.5 degrees (sum
+       of both) from slow to fast, and A/E reached 3.94 at fast.
+     - The integrator tails come from a constant-gm cell whose current goes
+       as T/R (design failures, section 25).
+     - a_over_e and sigma_omega from osc at every corner; reference_start
+       from the bias bench.
+   * - 27
+     - A 1:4 mirror of one unit against one nf=4 device does not track at
+       ff and ss, so the clip levels differed by 5 % at fast and S2 carried
+       0.69 mV of offset.
+     - Every ratio device of the clipping leaves drawn as mult copies of its
+       reference unit (design failures, section 26).
+     - clip_level_match, s2_offset and s3_offset at every corner.
+   * - 28
+     - The buffer's midrail swung 13.6 mV with 0.93 mV of second harmonic,
+       which OUT carried at a gain of 1.5.
+     - The gain network doubled, with CF across Rf (design failures, section
+       27).
+     - thd_stretch from held at every corner.
+   * - 29
+     - The retrim bench's operating point at zero supply failed at slow with
+       the clamp's sink at W=0.42 L=20.
+     - MI drawn at W=0.6 L=20 (design failures, section 29).
+     - the retrim rows at slow.
+   * - 30
+     - buffer_loop broke the loop with an inductor, so fb lost the load of
+       the pair's gate, and the bench gave 4.6 to 6.9 degrees too much
+       margin.
+     - Double injection at the inverting input (design failures, section
+       30).
+     - buffer_stability at every corner.
+   * - 31
+     - The start-up leak MST was annotated as 2 % of the cell current. It is
+       3.9 to 6.5 %, and moves the tail current by 2.4 to 4.0 %.
+     - The annotation and the design note corrected. RB was set with the
+       leak in place.
+     - reference_start; sigma_omega and a_over_e at every corner.
+   * - 32
+     - A design note said that mult copies overstate mismatch. The kit
+       scales each draw by the instance's whole area, so a mult group keeps
+       the mismatch of its area (1.32 % against 1.25 % for eight separate
+       instances in 200 samples).
+     - The note corrected.
+     - No run needed.
+   * - 33
+     - At fast the start outside the cycle converges slowly, with a time
+       constant of about 70 us (0.46 % from the inside start at 30 us). The
+       clamp is not the cause, since the figure is the same with MCL off.
+       The cause was not traced.
+     - None yet.
+     - limit_cycle at fast, 0.45 % against 1 %.
+   * - 34
+     - The reviewer found no second operating point of the constant-gm cell
+       in 18 supply and temperature cases, no start-up failure with a slow
+       ramp, a step, or IBIAS late, every device of the cell saturated, the
+       clamp within 0.14 % of Ic inside the breakpoints, the buffer's gain
+       within 0.4 % of 2.5 at 1 MHz and its output noise 49 dB below the
+       signal.
+     - No fault.
+     - reference_start, the conductor bench and buffer_loop.

@@ -28,7 +28,8 @@ decks that signoff wrote for the fast and slow corners, with the resistor and
 capacitor parameter files swapped: ff at 1.98 V and 70 C with res and cap
 high, and ss at 1.62 V and 0 C with res and cap low. The table below gives the
 figures. FTRIM 32 frequency and code are those of osc at the crossing's supply
-and temperature.
+and temperature. The buffer_loop figures are from the bench's double
+injection (design failures, section 30), run after the others.
 
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | Bench       | Figure                | ff, 1.62 V, 70 C | ff, res and cap    | ss, res and cap    |
@@ -38,7 +39,7 @@ and temperature.
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | ccii_loop   | phase_margin_deg      | 54.7             | 51.4               | 55.6               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| buffer_loop | phase_margin_deg      | 71.2             | 81.0               | 72.6               |
+| buffer_loop | phase_margin_deg      | 64.5             | 76.4               | 65.9               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | osc         | period_spread_pct     | 0.0012           | 0.0007             | 0.0013             |
 +-------------+-----------------------+------------------+--------------------+--------------------+

@@ -708,7 +708,7 @@ C {lab_pin.sym} 7120 -40 0 1 {name=l184 lab=vdd}
 N 7120 -10 7120 0 {lab=na}
 N 7120 0 7260 0 {lab=na}
 T {start-up leak from the IBIAS
-reference, about 2 % of the
+reference, 4 to 7 % of the
 cell current, so the cell
 never rests at zero} 6900 40 0 0 0.2 0.2 {}
 

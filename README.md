@@ -83,7 +83,7 @@ other held rows are at the corner's own supply and temperature (1.8 V and
 | oscillation_typical (%) | at most 0.1 | below 0.001 | | | osc |
 | limit_cycle (%) | at most 1 | 0.046 | 0.0064 | 0.45 | osc |
 | hold_offset (mV) | -6 to -4 | -4.92 | -5.11 | -4.92 | hold |
-| buffer_stability (deg) | at least 45 | 76.2 | 83.9 | 71.5 | buffer_loop |
+| buffer_stability (deg) | at least 45 | 70.7 | 79.3 | 64.7 | buffer_loop |
 | ccii_stability (deg) | at least 45 | 51.9 | 52.9 | 50.7 | ccii_loop |
 | model_agreement, trim_monotonic, trim_step_stretch | | not built | not built | not built | model |
 | sigma_omega (project) | 0.07 to 0.11 | 0.084 | 0.085 | 0.079 | osc |
