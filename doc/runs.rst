@@ -64,12 +64,12 @@ high at code 2.
 
 .ci/run prints the wall time of the test command on its last line. On a
 clean clone with an empty HOME and a copy of the shared folder beside it, on
-the 8-core machine, the test command took 651 s. It builds the netlists, the
+the 8-core machine, the test command took 529 s. It builds the netlists, the
 int_pair layout and its LVS netlist, runs pytest (87 tests) and runs ``signoff
-run`` on both configurations. int_pair's spec group took 65 s and
-titratedsine's 567 s, with its 32 rows, the mismatch samples and its planted
+run`` on both configurations. int_pair's spec group took 59 s and
+titratedsine's 448 s, with its 32 rows, the mismatch samples and its planted
 fault. The whole of .ci/run, with the apt and pip installs, took about
-11 minutes. int_pair ended with SIGNOFF PASS and titratedsine with SIGNOFF
+9 minutes. int_pair ended with SIGNOFF PASS and titratedsine with SIGNOFF
 OPEN, with 28 of 32 rows met and the other four in signoff/pending.
 
 4. Schematic netlist comparison
