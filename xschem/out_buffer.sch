@@ -163,6 +163,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1140 430 0 0 {name=RG2 L=220 mult=1 model=
 C {lab_pin.sym} 1120 430 0 0 {name=l25 lab=vss}
 T {Rg, two of two} 1300 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 120 0 0 {name=CF W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {about 65 fF across Rf,
-so Rf Cf matches Rg and the
-input capacitance of M2} 1600 100 0 0 0.2 0.2 {}
+T {about 65 fF across Rf, so
+Rf Cf matches Rg times the
+capacitance at fb (M2's gate
+and the resistors' own)} 1600 100 0 0 0.2 0.2 {}
