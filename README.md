@@ -115,7 +115,7 @@ matplotlib), two runs at tt of this design with the extracted int_pair, FTRIM
 26 and ATRIM 4. The first shows OUT from enable, the second the phase portrait
 of V1 and V2 from the hold kick and from a start outside the cycle. The small
 ripple where V1 rises through -E is S2 returning from clip. Its gain-node
-clamp holds the node about 0.05 V below the rail at tt, short of the knee of
+clamp holds the node about 0.08 V below the rail at tt, short of the knee of
 its linear range.
 
 ![start-up at tt](doc/startup_tt.png)
