@@ -8,11 +8,11 @@ PYTHON   ?= python3
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists spice layout extracted layout_png main pytest signoff test plots clean
+.PHONY: all netlists spice layout model extracted layout_png main pytest signoff test plots plots_transistor plots_model currents clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists spice layout
+all: netlists spice layout model
 
 # ==============================================================================
 # Schematics and netlists
@@ -70,6 +70,16 @@ doc/int_pair_layout.png: build/layout/int_pair.gds tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $< $@
 
 # ==============================================================================
+# Verilog-A model
+# ==============================================================================
+
+model: build/model/titratedsine.osdi
+
+build/model/titratedsine.osdi: model/titratedsine.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# ==============================================================================
 # Runs
 # ==============================================================================
 
@@ -90,6 +100,24 @@ test: all pytest signoff
 clean:
 	rm -rf build
 
-# Plots of the datasheet, from two runs at tt. Not part of the test command.
-plots: all extracted
-	PYTHONPATH=python $(PYTHON) tools/plot_osc.py
+# Plots of the datasheet, not part of the test command. The transistor plots
+# come from two runs at tt, and the trim plot from the model bench at each corner.
+SWEEPS := $(foreach corner,tt slow fast,build/plots/model_$(corner)/spec/model/$(corner)/model_sweep.csv)
+
+plots: plots_transistor plots_model
+
+plots_transistor: all extracted
+	PYTHONPATH=python $(PYTHON) tools/plot_datasheet.py --transistor
+
+plots_model: all
+	@mkdir -p build/plots
+	for corner in tt slow fast; do \
+	    signoff sim signoff/titratedsine.toml model --corner $$corner --out build/plots/model_$$corner \
+	        > build/plots/model_$$corner.log 2>&1 & \
+	done; wait
+	PYTHONPATH=python $(PYTHON) tools/plot_datasheet.py --model --sweep tt=$(word 1,$(SWEEPS)) \
+	    --sweep slow=$(word 2,$(SWEEPS)) --sweep fast=$(word 3,$(SWEEPS))
+
+# Block currents at tt, for the datasheet. No row reads them, so the sign-off run leaves them out.
+currents: all
+	signoff sim signoff/titratedsine.toml block_current --corner tt --out build/currents

@@ -224,7 +224,11 @@ while bit < 6
   let rho2 = 1 - (cap2[weight] - cap2[0])/(weight*unit)
   let rho1_pct = 100*rho1
   let rho2_pct = 100*rho2
+  let bit1_ff  = 1e15*(cap1[weight] - cap1[0])
+  let bit2_ff  = 1e15*(cap2[weight] - cap2[0])
   set bit_name = "$&bit"
+  echo "bank1_bit{$bit_name}_ff = $&bit1_ff"
+  echo "bank2_bit{$bit_name}_ff = $&bit2_ff"
   echo "bank1_rho{$bit_name}_pct = $&rho1_pct"
   echo "bank2_rho{$bit_name}_pct = $&rho2_pct"
   if rho1 > rho1_hi

@@ -69,7 +69,14 @@ cload    out      0        20p
 * V1 from a source through which its current is read
 vv1      v1drv    0        dc {vmid} ac 1 sin({vmid} 0.15 1meg)
 vsense   v1drv    v1       0
-vv2      v2       vm       0
+* V2 sits on VM for the sweeps, and on its own source for the admittances of
+* the states in place, by swapping these two resistors
+rtie     v2       vm       1m
+rhold    v2       v2src    1t
+vhold2   v2src    0        dc {vmid} ac 0
+
+* AC probe current into VM, for the midrail's output impedance in place
+iprobe   0        vm       dc 0 ac 0
 
 * wire load estimates of the top level
 cwvm     vm       0        100f
@@ -275,6 +282,74 @@ let df_g0    = in_phase/$g0
 let vm_pp_mv = 1e3*(vecmax(v(vm)) - vecmin(v(vm)))
 echo "df_150mv_g0 = $&df_g0"
 echo "vm_ripple_mv = $&vm_pp_mv"
+
+* ==============================================================================
+* States in place at 1 MHz
+* ==============================================================================
+
+* Each state is driven with the other held, so the midrail's own motion and the
+* loading of every block enter the integrators' transconductances.
+alter @rtie[resistance]  = 1e12
+alter @rhold[resistance] = 1e-3
+save i(vsense) i(vhold2)
+
+alter @vv1[acmag]    = 1
+alter @vhold2[acmag] = 0
+ac lin 1 1meg 1meg
+let y11 = i(vsense)
+let y21 = -i(vhold2)
+let v1_conductance_us = 1e6*real(y11)
+let v1_cap_ff         = 1e15*imag(y11)/(2*pi*real(frequency))
+let int2_gm_us        = 1e6*mag(y21)
+let int2_lag_deg      = -180/pi*cph(y21)
+set drive_plot = $curplot
+
+alter @vv1[acmag]    = 0
+alter @vhold2[acmag] = 1
+ac lin 1 1meg 1meg
+let y12 = -i(vsense)
+let y22 = -i(vhold2)
+let int1_gm_us        = 1e6*mag(y12)
+let int1_lag_deg      = -180/pi*cph(y12)
+let v2_conductance_us = 1e6*real(y22)
+let v2_cap_ff         = 1e15*imag(y22)/(2*pi*real(frequency))
+
+let v1_conductance_us = {$drive_plot}.v1_conductance_us
+let v1_cap_ff         = {$drive_plot}.v1_cap_ff
+let int2_gm_us        = {$drive_plot}.int2_gm_us
+let int2_lag_deg      = {$drive_plot}.int2_lag_deg
+if v1_cap_ff <= 0
+  echo "conductor: no capacitance on V1 in place"
+  quit 1
+end
+if v2_cap_ff <= 0
+  echo "conductor: no capacitance on V2 in place"
+  quit 1
+end
+echo "v1_conductance_us = $&v1_conductance_us"
+echo "v1_cap_ff = $&v1_cap_ff"
+echo "v2_conductance_us = $&v2_conductance_us"
+echo "v2_cap_ff = $&v2_cap_ff"
+echo "int1_gm_us = $&int1_gm_us"
+echo "int1_lag_deg = $&int1_lag_deg"
+echo "int2_gm_us = $&int2_gm_us"
+echo "int2_lag_deg = $&int2_lag_deg"
+
+* midrail output impedance with both states held, the worst up to 5 MHz
+alter @vhold2[acmag] = 0
+alter @iprobe[acmag] = 1
+save v(vm)
+ac dec 20 1k 5meg
+let vm_ohm = mag(v(vm))
+let vm_impedance_ohm      = vecmax(vm_ohm)
+let vm_impedance_1mhz_ohm = -1
+meas ac vm_impedance_1mhz_ohm find vm_ohm at=1meg
+if vm_impedance_1mhz_ohm < 0
+  echo "conductor: no midrail impedance at 1 MHz"
+  quit 1
+end
+echo "vm_impedance_ohm = $&vm_impedance_ohm"
+echo "vm_impedance_1mhz_ohm = $&vm_impedance_1mhz_ohm"
 .endc
 
 .end

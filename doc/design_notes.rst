@@ -512,3 +512,38 @@ a loaded toy loop to within 1e-12 in a scratch run. buffer_stability is now
 70.7, 79.3 and 64.7 degrees (tt, slow, fast), and 41 degrees at slow without
 CF.
 
+
+31. Model frequency from blocks measured apart
+==============================================
+
+The first parameter set of the Verilog-A model took each integrator's
+transconductance from the bank bench, which holds both states on int_pair
+alone, and the capacitance on V1 from the conductor bench. At tt and FTRIM 32
+it gave 0.957 MHz against 0.9416 MHz on the transistors. The whole macro's
+admittances at 1 MHz, with each state driven and the other held, showed why.
+Integrator 2's transconductance is 29.76 uS in place against 30.42 uS on
+int_pair alone, and integrator 1's is 30.28 uS against 30.51 uS, because VM
+moves by 2 % of V1 (section 32). The clipping sections' lag of 6.5 degrees
+also adds about 0.4 pF to V1 while they conduct and nothing while they clip,
+so the limit cycle runs 1.8 % faster than the first cycles after release.
+The conductor bench now drives each state with the other held in the whole
+core and prints both states' capacitance and conductance and each
+integrator's transconductance and lag in place. The model lags the part of the
+conductor that switches off at a breakpoint by the sections' own phase. The
+model then lies within 0.6 % of the transistors at codes 0, 32 and 63 and at
+the trimmed codes at every corner (model bench, runs outside CI, schematic
+leaves and extracted int_pair).
+
+32. Midrail output impedance above the plan
+===========================================
+
+The core midrail follower drives every resistor return of the core and the
+sections' X currents. Its output impedance in place, with both states held,
+is 199 Ohm at DC (tt, scratch run), and 251 Ohm at 1 MHz and 771 Ohm at 5 MHz
+(conductor bench, tt), against the plan's 50 Ohm up to 5 MHz.
+VM therefore carries 2 % of V1, which lowers integrator 2's transconductance by
+2.2 % and feeds V1 back into integrator 1 as 0.024 G0 of conductance on V1.
+Every row that the loop sets is met with it (sigma_omega, a_over_e, the
+frequency rows), and the model takes it in through the in-place admittances
+of section 31. The follower is not redrawn yet. The row midrail_impedance
+holds it to the plan's figure and stands in signoff/pending.

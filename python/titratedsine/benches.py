@@ -8,9 +8,10 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import MeasurementError, peak_change, startup_time, tone
+from . import model
+from .measure import MeasurementError, largest_magnitude, peak_change, startup_time, tone
 from .spice import EDGE, ROOT, TIMEOUT, Macro, SimulationError, retarget_header
-from .trim import ATRIM_TABLE, BANK_RATIO, production_trim
+from .trim import ATRIM_TABLE, BANK_RATIO, FTRIM_CODES, FTRIM_MID, production_trim
 
 TRIM_VDD      = 1.8
 TRIM_TEMP     = 27
@@ -24,7 +25,7 @@ class BenchError(RuntimeError):
     pass
 
 
-FAILURES = (BenchError, SimulationError, ValueError, OSError)
+FAILURES = (BenchError, SimulationError, model.ModelError, ValueError, OSError)
 
 
 def _setting(name):
@@ -42,16 +43,19 @@ def _number(name):
 
 
 class Journal:
-    """Lines about every run, kept in the run folder."""
+    """Lines about every run, kept in the run folder and, with echo, printed as they come."""
 
-    def __init__(self, path):
+    def __init__(self, path, echo=False):
         self.path = Path(path)
+        self.echo = echo
         self.path.parent.mkdir(parents=True, exist_ok=True)
         self.path.write_text("")
 
     def __call__(self, line):
         with open(self.path, "a") as stream:
             stream.write(line + "\n")
+        if self.echo:
+            print(line, flush=True)
 
 
 # ==============================================================================
@@ -123,10 +127,70 @@ def held_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
 
 
 # ==============================================================================
+# Model against the transistors
+# ==============================================================================
+
+def model_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
+    header, netlist = Path(_setting("SIGNOFF_HEADER")), Path(_setting("SIGNOFF_NETLIST"))
+    folder = Path(_setting("SIGNOFF_DIR"))
+    journal = Journal(folder / "model_steps.log")
+    vdd, temp, vmid = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP"), _number("SIGNOFF_VMID")
+
+    # block benches at the corner
+    blocks = {}
+    for bench in model.BLOCKS:
+        blocks[bench] = model.run_block(bench, header, netlist, folder / "blocks", root, timeout)
+        journal(f"{bench}: " + "  ".join(f"{name} {value:.6g}" for name, value in blocks[bench].items()))
+
+    # codes from the production trim at 1.8 V and 27 C
+    macro = _macro(TRIM_VDD, TRIM_TEMP, root, timeout)
+    trimmed = trim_macro(macro, ratio, journal=journal)
+    ftrim, atrim = trimmed.ftrim, trimmed.atrim
+    values = model.parameters(blocks["conductor"], blocks["bank"], blocks["buffer_loop"], atrim)
+    journal("model: " + "  ".join(f"{name} {value:.6g}" for name, value in values.items()))
+
+    # transistors at the corner's own supply and temperature
+    point = _macro(vdd, temp, root, timeout)
+    codes = sorted({0, FTRIM_MID, FTRIM_CODES - 1, ftrim})
+    transistors = {}
+    for code in codes:
+        name = f"point_f{code:02d}_a{atrim}"
+        transistors[code] = measured(point, name, code, atrim).frequency
+        journal(f"transistors FTRIM {code:2d}  ATRIM {atrim}  {transistors[code] / 1e6:.6f} MHz  {point.seconds[name]:.1f} s")
+
+    # every code on the model
+    osdi = root / model.OSDI
+    sweep = model.run_model(values, range(FTRIM_CODES), model.SWEEP_STOP, folder / "model", "sweep", vmid, osdi, timeout)
+    frequencies = [model.settled_tone(waveform, 8).frequency for waveform in sweep]
+    (folder / "model_sweep.csv").write_text("code,frequency_hz\n" + "".join(
+        f"{code},{frequency:.9g}\n" for code, frequency in enumerate(frequencies)))
+    errors = {code: model.error_pct(frequencies[code], transistors[code]) for code in codes}
+    for code in codes:
+        journal(f"model FTRIM {code:2d}  {frequencies[code] / 1e6:.6f} MHz  error {errors[code]:+.3f} %")
+    monotonic, largest_step = model.trim_steps(frequencies)
+
+    # long spectra at the trimmed codes
+    long_run, = model.run_model(values, [ftrim], model.SPECTRUM_STOP, folder / "model", "spectrum", vmid, osdi, timeout)
+    spectrum = model.settled_tone(long_run, model.SPECTRUM_RUNS, 50)
+    orders = model.harmonic_orders(long_run, model.SPECTRUM_RUNS)
+
+    figures = {"freq_error_pct": largest_magnitude(errors.values()), "monotonic": monotonic,
+               "max_trim_step_pct": largest_step, "ftrim_code": ftrim, "atrim_code": atrim}
+    for code in codes:
+        label = "trimmed" if code == ftrim else f"code{code}"
+        figures[f"error_{label}_pct"] = errors[code]
+        figures[f"transistor_{label}_mhz"] = transistors[code] / 1e6
+        figures[f"model_{label}_mhz"] = frequencies[code] / 1e6
+    figures.update({"model_amplitude_mv": spectrum.peak * 1e3, "model_thd_dbc": spectrum.thd_dbc})
+    figures.update({f"model_h{order}_dbc": value for order, value in orders.items()})
+    return figures
+
+
+# ==============================================================================
 # Command
 # ==============================================================================
 
-BENCHES = {"trim": trim_bench, "held": held_bench}
+BENCHES = {"trim": trim_bench, "held": held_bench, "model": model_bench}
 
 
 def main(argv=None):

@@ -270,6 +270,12 @@ def smallest(values):
     return min(_values(values))
 
 
+def largest_magnitude(values):
+    """The value farthest from zero, of either sign. The first one wins a tie."""
+    values = _values(values)
+    return max(values, key=abs)
+
+
 def margin(value, low=None, high=None):
     """Distance inside the window (negative outside), to the nearer bound."""
     if low is None and high is None:
