@@ -57,7 +57,10 @@ def main(argv=None):
 
         if arguments.trim:
             tones = {}
-            result = trim_macro(macro, BANK_RATIO, journal=Journal(folder / "trim_steps.log"), tones=tones)
+            # Each run takes 10 to 20 s, so every step is printed as it ends.
+            journal = Journal(folder / "trim_steps.log", echo=True)
+            journal(f"production trim at tt, 1.8 V, 27 C in {folder}")
+            result = trim_macro(macro, BANK_RATIO, journal=journal, tones=tones)
             ftrim, atrim = result.ftrim, result.atrim
             found = tones[ftrim, atrim]
         else:
