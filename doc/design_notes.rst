@@ -528,7 +528,10 @@ also adds about 0.4 pF to V1 while they conduct and nothing while they clip,
 so the limit cycle runs 1.8 % faster than the first cycles after release.
 The conductor bench now drives each state with the other held in the whole
 core and prints both states' capacitance and conductance and each
-integrator's transconductance and lag in place. The model lags the part of the
+integrator's transconductance and lag in place. The ccii_loop bench's gain and
+phase at 1 MHz describe each X follower alone (integrator 2 lags 1.65 degrees
+there against 3.84 degrees in place, with its mirror and VM), so the model
+does not take them. The model lags the part of the
 conductor that switches off at a breakpoint by the sections' own phase. The
 model then lies within 0.6 % of the transistors at codes 0, 32 and 63 and at
 the trimmed codes at every corner (model bench, runs outside CI, schematic

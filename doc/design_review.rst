@@ -179,8 +179,9 @@ row is unmet it also stands in signoff/pending.
    * - 25
      - The MSB fault may pass a sweep that only asks for falling frequency.
      - monotonic counts a step only at half a mean step or more.
-     - bank_msb_step of int_pair, 1.007 or more on the extracted banks; the
-       model, trim_monotonic and the MSB fault are not built yet.
+     - bank_msb_step of int_pair, 1.007 or more on the extracted banks;
+       trim_monotonic from the model's 64-code sweep at every corner; the
+       planted fault msb_31_units, which both catch.
 
 4. Review of the closing changes
 ================================
@@ -264,3 +265,40 @@ The following table gives the findings and their coverage.
        signal.
      - No fault.
      - reference_start, the conductor bench and buffer_loop.
+
+5. Model and noise
+==================
+
+The Verilog-A model, its bench and the noise estimate were checked against
+the transistors at every corner while they were built. The following table
+gives the faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 35
+     - With the integrators' transconductance from int_pair alone, the model
+       ran 1.6 % fast at tt and FTRIM 32 (0.957 against 0.9416 MHz).
+     - The conductor bench measures both states' admittances in place, and
+       the model lags the clipped part of the conductor (design failures,
+       section 31).
+     - model_agreement at every corner.
+   * - 36
+     - The core midrail's output impedance in place is 251 Ohm at 1 MHz and
+       771 Ohm at 5 MHz at tt, against the plan's 50 Ohm up to 5 MHz. VM
+       carries 2 % of V1.
+     - None yet. Every other row is met with it, and the model takes it in
+       (design failures, section 32).
+     - midrail_impedance from the conductor bench, in signoff/pending.
+   * - 37
+     - A model sweep of 40 us left the amplitude 0.3 % short of settled at
+       slow for codes above 60, so the bench stopped with an error.
+     - Each code runs 60 us, and a record counts only when the peak moves
+       less than 0.2 % between the last two sets of 8 periods.
+     - trim_monotonic and trim_step_stretch at slow.
+

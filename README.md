@@ -48,6 +48,7 @@ netlist is made by `make netlists`.
 | out_buffer | xschem/out_buffer.sch | two-stage Miller amplifier, gain 2.5 by res_high_po, class-A output |
 | int_pair | spice/int_pair.spice, layout/int_pair.tcl | both integrators, both 6-bit banks, hold gates and divider, and the resistor array (netlist typed out by tools/mkintpair.py); the drawn core |
 | conductor | spice/conductor.spice | sections S1, S2 and S3, each with its own Z and X sense pins |
+| titratedsine_model | model/titratedsine.va | Verilog-A model of the state equations, compiled by OpenVAF (`make model`) |
 | titratedsine | spice/titratedsine.spice | top level with both midrail followers, bias, int_pair, conductor and buffer |
 
 int_pair is drawn by one Magic script with the kit's device generators (`make
@@ -60,79 +61,39 @@ Every bench of the macro simulates int_pair from its extracted layout.
 
 ## 2. Results
 
-The table below gives each row of the specification and the project's own
-rows from the `signoff run signoff/titratedsine.toml` of one clean-clone
-.ci/run on this design. int_pair is simulated from its extracted layout
-(Magic, capacitance), and the leaves from their schematics with estimated wire
-loads. No figure comes from a model. The frequency rows are at 1.8 V and 27 C
-at the corner's process. The codes are trimmed at 1.8 V and 27 C and then
-held. freq_drift is the worst of 1.62 V and 1.98 V at 0 C and 70 C, and the
-other held rows are at the corner's own supply and temperature (1.8 V and
-27 C, 1.62 V and 0 C, 1.98 V and 70 C).
+The titratedsine datasheet in doc/ gives every row of the specification and
+of the project at each corner with the run that made it, the pins, the trim
+procedure, the model, the noise estimate, the current of each block, the area
+and the plots. Its figures come from the `signoff run` of one clean-clone
+.ci/run of this design, with int_pair from its extracted layout and the
+other blocks from their schematics with estimated wire loads.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| freq_trimmed (MHz) | 0.99 to 1.01 | 0.9989 | 1.0050 | 0.9975 | trim |
-| freq_trimmed_mismatch, 10 samples (MHz) | 0.99 to 1.01 | 0.9962 to 1.0039 | | | trim |
-| freq_drift, worst point (%) | -6 to 6 | -2.69 | -2.73 | -2.76 | held |
-| amplitude (mV) | 200 to 300 | 243.1 | 246.6 | 251.1 | held |
-| thd (dBc) | at most -30 | -40.56 | -40.53 | -40.48 | held |
-| thd_stretch (dBc), stretch | at most -40 | -40.56 | -40.53 | -40.48 | held |
-| startup (us) | at most 20 | 8.07 | 7.76 | 8.75 | held |
-| supply_current (uA) | at most 650 | 532.9 | | | supply |
-| oscillation_typical (%) | at most 0.1 | below 0.001 | | | osc |
-| limit_cycle (%) | at most 1 | 0.046 | 0.0064 | 0.45 | osc |
-| hold_offset (mV) | -6 to -4 | -4.92 | -5.11 | -4.92 | hold |
-| buffer_stability (deg) | at least 45 | 70.7 | 79.3 | 64.7 | buffer_loop |
-| ccii_stability (deg) | at least 45 | 51.9 | 52.9 | 50.7 | ccii_loop |
-| model_agreement, trim_monotonic, trim_step_stretch | | not built | not built | not built | model |
-| sigma_omega (project) | 0.07 to 0.11 | 0.084 | 0.085 | 0.079 | osc |
-| a_over_e (project) | 2.21 to 2.81 | 2.56 | 2.53 | 2.62 | osc |
-| s3_breakpoint (project) | 0.9 to 1.1 | 0.988 | 0.985 | 0.996 | osc |
-| section_conductance (project) | at least 0.97 | 0.990 | 0.993 | 0.985 | conductor |
-| outer_slope_match (project) | 0.98 to 1.02 | 0.947, missed | 0.967, missed | 0.902, missed | conductor |
-| clip_level_match (project) | 0.98 to 1.02 | 1.002 | 1.000 | 1.010 | conductor |
-| s2_offset, s3_offset (project, mV) | -0.5 to 0.5 | 0.03, -0.02 | -0.04, 0.04 | 0.15, -0.06 | ccii_loop |
-| release_injection_v1, v2 (project, mV) | -0.5 to 0.5 | -0.21, -0.33 | -0.15, -0.24 | -0.28, -0.49 | retrim |
-| retrim_startup (project, us) | at most 20 | 8.57 | 10.94 | 7.19 | retrim |
-| atrim_table (project, %) | at most 1 | 0.14 | 0.15 | 0.51 | bias |
-| reference_start (project) | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | bias |
-| equilibrium_sigma (project, mV), 10 samples | at most 1 | 3.2, missed | | | startup_mismatch |
-| startup_samples (project, us), 10 samples | at most 20 | 6.52 to 11.27 | | | startup_mismatch |
+int_pair's own configuration ends SIGNOFF PASS (DRC, LVS, the bank rows,
+and both planted faults caught). titratedsine's ends SIGNOFF OPEN: every
+locked row of the specification is met at every corner, the model within 2 %
+of the transistors and its trim sweep monotonic, and the rows not met stand
+in signoff/pending with their reasons, which CI prints.
 
-The trimmed codes are FTRIM 26, 5 and 58 with ATRIM 4, 3 and 6 at tt, slow
-and fast. The untrimmed frequency at FTRIM 32 is 0.941, 0.750 and 1.203 MHz
-(osc, at the corner's supply and temperature). The retrim rows and the held
-and cleared states of the retrim bench are all met. The V2 release step at
-fast (-0.49 mV) lies close to its limit. int_pair's own configuration ends
-SIGNOFF PASS (signoff run signoff/int_pair.toml): DRC and LVS pass, the
-planted layout fault fails LVS, and on the extracted banks bank_msb_step is
-1.007 or more, the largest off-unit residual 2.16 %, its spread between bits
-0.74 % and the smallest step 0.97 of the mean. Its area is 98,065 um2.
-
-The plots below come from `make plots` (tools/plot_osc.py, which needs
-matplotlib), two runs at tt of this design with the extracted int_pair, FTRIM
-26 and ATRIM 4. The first shows OUT from enable, the second the phase portrait
-of V1 and V2 from the hold kick and from a start outside the cycle. The small
-ripple where V1 rises through -E is S2 returning from clip. Its gain-node
-clamp holds the node about 0.08 V below the rail at tt, short of the knee of
-its linear range.
+The macro holds no clocked logic. EN, FTRIM[5:0] and ATRIM[2:0] are static
+inputs that drive transistor inverters and switches inside int_pair and the
+bias block, so the sign-off's logic, Liberty and timing items stand N/A with
+that reason.
 
 ![start-up at tt](doc/startup_tt.png)
 
-![phase portrait at tt](doc/phase_tt.png)
+![output spectrum at tt](doc/spectrum_tt.png)
 
-Rows not met, and every part not built yet, stand in signoff/pending, which
-CI prints.
+![frequency against the trim code](doc/trim_codes.png)
 
 ## 3. Use
 
 On a machine with the tools of section 4, two commands do all the set-up.
-The first builds the netlists, draws and extracts int_pair, and runs the whole
-oscillator at the typical corner with the production trim, and prints the trim codes, frequency,
-amplitude and THD. The second installs the packages that the project uses,
-builds everything, runs the unit tests and `signoff run` on each
-configuration in signoff/, and prints signoff/pending.
+The first builds the netlists, the model, and the int_pair layout with its
+extraction, then runs the whole oscillator at the typical corner with the
+production trim. It prints each trim run as it ends (10 to 20 s each), then
+the trim codes, frequency, amplitude and THD. The second installs the
+packages that the project uses, builds everything, runs the unit tests and
+`signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ```
 make main
@@ -140,7 +101,14 @@ make main
 ```
 
 `make test` is the test command that .ci/run calls once its packages are in
-place.
+place. The following targets make the datasheet's records outside CI.
+
+| Target | Makes |
+|---|---|
+| `make plots` | the start-up, spectrum and phase-portrait plots (two transistor runs at tt) and the trim plot (the model bench at each corner); needs matplotlib |
+| `make currents` | each block's current at tt, from the block_current bench |
+| `make layout_png` | the int_pair layout picture |
+| `python3 tools/area_estimate.py` | the area estimate of the blocks not drawn |
 
 ## 4. Tools
 
@@ -153,7 +121,8 @@ The project needs the following tools.
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | Magic, Netgen, KLayout | the int_pair layout, its extraction, DRC and LVS, and the layout picture |
 | sky130A in $PDK_ROOT | device models (libs.tech/combined) |
-| Python 3.11 or later, NumPy, pytest | product code and its tests (matplotlib for `make plots` only) |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
+| Python 3.11 or later, NumPy, pytest | product code and its tests (matplotlib and Pillow for `make plots` only) |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last
 line of SIGNOFF OPEN means that everything that failed is on the pending
