@@ -18,8 +18,9 @@ ibias    0        ibias    {ibias}
 rbias    ibias    0        10meg
 cbias    ibias    0        1p
 
-* EN high, ATRIM 4. FTRIM 63 closes every bank switch, so no bottom plate
-* floats at DC.
+* EN high. FTRIM 63 closes every bank switch, so no bottom plate floats at
+* DC. ATRIM is the nominal code here, and the model bench sets the trimmed one.
+.param atrim=4
 ven      ensrc    0        {vdd}
 ren      ensrc    en       1k
 vf5      f5src    0        {vdd}
@@ -34,11 +35,11 @@ vf1      f1src    0        {vdd}
 rf1      f1src    f1       1k
 vf0      f0src    0        {vdd}
 rf0      f0src    f0       1k
-va2      a2src    0        {vdd}
+va2      a2src    0        {vdd*floor(atrim/4)}
 ra2      a2src    a2       1k
-va1      a1src    0        0
+va1      a1src    0        {vdd*(floor(atrim/2) - 2*floor(atrim/4))}
 ra1      a1src    a1       1k
-va0      a0src    0        0
+va0      a0src    0        {vdd*(atrim - 2*floor(atrim/2))}
 ra0      a0src    a0       1k
 
 * ==============================================================================

@@ -532,10 +532,15 @@ integrator's transconductance and lag in place. The ccii_loop bench's gain and
 phase at 1 MHz describe each X follower alone (integrator 2 lags 1.65 degrees
 there against 3.84 degrees in place, with its mirror and VM), so the model
 does not take them. The model lags the part of the
-conductor that switches off at a breakpoint by the sections' own phase. The
-model then lies within 0.6 % of the transistors at codes 0, 32 and 63 and at
-the trimmed codes at every corner (model bench, runs outside CI, schematic
-leaves and extracted int_pair).
+conductor that switches off at a breakpoint by the sections' own phase, and
+the conductor bench runs at the trimmed ATRIM, since the clip current sets the
+sections' speed. The model then lies 0.55, 0.74 and 0.53 % (tt, slow, fast)
+from the transistors at the worst of codes 0, 32 and 63 and the trimmed codes
+(model bench with ``signoff sim`` at each corner, schematic leaves and
+extracted int_pair). The largest part of that is the clipped sections' lag.
+It sets how far the model's limit cycle runs above its own small-signal
+frequency, about 0.17 % of frequency per degree at slow, and the sections'
+phase at 1 MHz, which the model takes, does not carry exactly into clipping.
 
 32. Midrail output impedance above the plan
 ===========================================

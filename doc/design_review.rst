@@ -41,12 +41,12 @@ The following table gives the findings and their coverage.
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 6  | The off-unit residual       | risks freq_trimmed at  | A switch at each unit, rho     | freq_trimmed at slow and fast. The bank     |
 |    | shrinks the trim margin to  | slow                   | below 3 %.                     | rows bank_rho and bank_rho_equal of the     |
-|    | 0.9 %.                      |                        |                                | bank bench on the drawn int_pair. The model |
-|    |                             |                        |                                | sweep is not built yet.                     |
+|    | 0.9 %.                      |                        |                                | bank bench on the drawn int_pair, and the   |
+|    |                             |                        |                                | model's 64-code sweep at every corner.      |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 7  | Unequal residuals reverse   | risks trim_monotonic   | Equal rho for every bit, a     | bank_msb_step and bank_steps on the drawn   |
-|    | the MSB step.               |                        | switch at each unit.           | int_pair. Not built yet: trim_monotonic on  |
-|    |                             |                        |                                | the model and the planted MSB fault.        |
+|    | the MSB step.               |                        | switch at each unit.           | int_pair, trim_monotonic on the model, and  |
+|    |                             |                        |                                | the planted fault msb_31_units.             |
 +----+-----------------------------+------------------------+--------------------------------+---------------------------------------------+
 | 8  | nfet_01v8 hold switches are | blocks hold_offset at  | lvt transmission gates.        | hold_offset at slow                         |
 |    | too weak at slow, 1.62 V.   | slow                   |                                |                                             |
@@ -270,8 +270,13 @@ The following table gives the findings and their coverage.
 ==================
 
 The Verilog-A model, its bench and the noise estimate were checked against
-the transistors at every corner while they were built. The following table
-gives the faults found.
+the transistors at every corner while they were built, and the model and its
+bench were then reviewed by a reviewer who had no part in them, with the
+specification, the plan and the changed files. The reviewer reran the block
+decks and the model at other ATRIM codes and lag values, and the transistors
+on longer records, on copies in a scratch folder. Findings 35 to 37 came from
+the building runs and 38 to 42 from that review. The following table gives
+the faults found.
 
 .. list-table::
    :header-rows: 1
@@ -301,4 +306,39 @@ gives the faults found.
      - Each code runs 60 us, and a record counts only when the peak moves
        less than 0.2 % between the last two sets of 8 periods.
      - trim_monotonic and trim_step_stretch at slow.
+   * - 38
+     - The conductor bench ran at ATRIM 4 whatever code the trim chose, so
+       the model kept the sections' speed at code 4. At slow with ATRIM 0
+       the model ran 1.47 % fast at FTRIM 0.
+     - The conductor bench takes ATRIM as a parameter, and the model bench
+       runs it at the trimmed code.
+     - model_agreement at every corner.
+   * - 39
+     - The clipping sections' lag decides how far the model's limit cycle
+       runs above its own small-signal frequency. At slow and FTRIM 0 the
+       model rises 0.84 % and the transistors 0.05 %, about 0.17 % of
+       frequency per degree of lag. No single lag fits every corner.
+     - None. The lag stays the sections' measured phase at 1 MHz, and the
+       agreement keeps more than 1 % to its limit (design failures, section
+       31).
+     - model_agreement at every corner.
+   * - 40
+     - monotonic took its steps on the frequency, which is not linear in
+       the code, so the last step of a healthy bank reads 0.53 to 0.55 of
+       the mean. A whole binary bank with C(0)/dC of 61 read 0.
+     - Steps are taken on the period, which is linear in the code, so that
+       half the mean step is the bank's own budget at both ends.
+     - trim_monotonic; the unit tests of the sweep.
+   * - 41
+     - The transistor runs that the model is compared with were 16 us long
+       and never checked for settling. At slow and FTRIM 63 the record held
+       only eight periods, and the frequency moved 0.07 % by 40 us.
+     - Each such run is 40 us long, and its frequency must move less than
+       0.1 % between the last two sets of eight periods.
+     - model_agreement at every corner.
+   * - 42
+     - A design note claimed agreement within 0.6 % at every corner, where
+       slow gave 0.87 %.
+     - The note corrected from the sign-off run.
+     - No run needed.
 

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from titratedsine.measure import (MeasurementError, closest, cycles, largest, peak_change,
+from titratedsine.measure import (MeasurementError, closest, cycles, frequency_change, largest, peak_change,
                                   smallest, startup_time, tone, worst)
 
 MIDRAIL = 0.9
@@ -154,6 +154,23 @@ def test_peak_change_sees_a_growing_amplitude():
     growing = MIDRAIL + 0.25 * (1 + 0.002 * time / 1e-6) * np.sin(2 * np.pi * 1e6 * time)
     assert abs(peak_change(time, settled)) < 1e-4
     assert peak_change(time, growing) == pytest.approx(8 * 0.002 / (1 + 0.002 * 32), rel=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frequency_change_sees_a_drifting_frequency(sign):
+    time = record(40e-6)
+    settled = sine(time, 1.0e6)
+    # instantaneous frequency f0 (1 + a t), so each set of 8 periods is about 8 us apart
+    drift = sign * 1e-4 / 1e-6
+    drifting = MIDRAIL + 0.25 * np.sin(2 * np.pi * 1e6 * (time + drift * time ** 2 / 2))
+    assert abs(frequency_change(time, settled)) < 1e-6
+    assert frequency_change(time, drifting) == pytest.approx(sign * 8e-4, rel=0.1)
+
+
+def test_frequency_change_needs_two_sets_of_periods():
+    time = record(12e-6)
+    with pytest.raises(MeasurementError):
+        frequency_change(time, sine(time))
 
 
 # ==============================================================================

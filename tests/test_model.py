@@ -77,6 +77,22 @@ def test_block_deck_keeps_the_title_first(tmp_path):
     assert "$ROOT" not in text
 
 
+def test_block_deck_sets_a_parameter_once(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/probe.sp").write_text("probe: a bench\n.param atrim=4\nva2 a 0 {vdd*floor(atrim/4)}\n.end\n")
+    text = block_deck("probe", "h", "n", tmp_path, {"atrim": 6})
+    assert ".param atrim=6" in text.splitlines()
+    assert ".param atrim=4" not in text
+
+
+@pytest.mark.parametrize("deck", ["probe: a bench\n.end\n", "probe: a bench\n.param atrim=4\n.param atrim=3\n.end\n"])
+def test_block_deck_without_one_parameter_line_fails(tmp_path, deck):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/probe.sp").write_text(deck)
+    with pytest.raises(ModelError, match="lines .param atrim"):
+        block_deck("probe", "h", "n", tmp_path, {"atrim": 6})
+
+
 def test_missing_block_deck_fails(tmp_path):
     with pytest.raises(ModelError, match="no bench deck"):
         block_deck("absent", "h", "n", tmp_path)
@@ -128,13 +144,11 @@ def test_integrator_signs_and_lags():
     assert values["lag_clip"] == pytest.approx(180 - 173.4535)
 
 
-def test_breakpoints_follow_the_amplitude_code():
+def test_breakpoints_are_the_clip_levels():
+    values = example_parameters()
     conductor = conductor_figures()
-    nominal = parameters(conductor, bank_figures(), {"closed_loop_gain": 2.5})
-    lower = parameters(conductor, bank_figures(), {"closed_loop_gain": 2.5}, atrim=2)
-    assert nominal["e_high"] == pytest.approx(conductor["e_plus_mv"] * 1e-3)
-    assert lower["e_low"] / nominal["e_low"] == pytest.approx(ATRIM_TABLE[2] / ATRIM_TABLE[4])
-    assert lower["e_low"] < nominal["e_low"]
+    assert values["e_high"] == pytest.approx(conductor["e_plus_mv"] * 1e-3)
+    assert values["e_low"] == pytest.approx(conductor["e_minus_mv"] * 1e-3)
 
 
 def test_slopes_are_scaled_by_the_load():
@@ -160,6 +174,11 @@ def test_no_capacitance_left_at_code_0_fails():
 # Trim sweep
 # ==============================================================================
 
+def bank_sweep(capacitance, f0=1.4e6):
+    """Frequency of each code, with the period proportional to the capacitance."""
+    return [f0 * capacitance[0] / value for value in capacitance]
+
+
 def test_period_law_is_monotonic_with_its_largest_step_at_code_0():
     frequencies = [period_law(code) for code in range(64)]
     monotonic, largest = trim_steps(frequencies)
@@ -167,21 +186,25 @@ def test_period_law_is_monotonic_with_its_largest_step_at_code_0():
     assert largest == pytest.approx(100 / 72)
 
 
+@pytest.mark.parametrize("c0_steps", [40, 61, 72, 103])
+def test_a_whole_binary_bank_is_monotonic_at_any_fixed_part(c0_steps):
+    assert trim_steps(bank_sweep([c0_steps + code for code in range(64)]))[0] == 1
+
+
 def test_an_msb_of_31_units_is_not_monotonic():
-    unit, fixed = 1.0, 72.0
-    capacitance = [fixed + (code & 31) + (31 if code & 32 else 0) for code in range(64)]
-    frequencies = [1e6 * fixed / value for value in capacitance]
+    capacitance = [72.0 + (code & 31) + (31 if code & 32 else 0) for code in range(64)]
+    frequencies = bank_sweep(capacitance)
     assert frequencies[32] == frequencies[31]
     assert trim_steps(frequencies)[0] == 0
 
 
-def test_a_small_step_fails_at_half_the_mean():
-    frequencies = [period_law(code) for code in range(64)]
-    mean = (frequencies[0] - frequencies[-1]) / 63
-    frequencies[32] = frequencies[31] - 0.45 * mean
-    assert trim_steps(frequencies)[0] == 0
-    frequencies[32] = frequencies[31] - 0.55 * mean
-    assert trim_steps(frequencies)[0] == 1
+@pytest.mark.parametrize("code", [0, 31, 62])
+def test_a_step_counts_from_half_a_unit_anywhere(code):
+    capacitance = [72.0 + value for value in range(64)]
+    short = capacitance[:code + 1] + [value - 0.45 for value in capacitance[code + 1:]]
+    shorter = capacitance[:code + 1] + [value - 0.6 for value in capacitance[code + 1:]]
+    assert trim_steps(bank_sweep(short))[0] == 1
+    assert trim_steps(bank_sweep(shorter))[0] == 0
 
 
 def test_rising_sweep_is_not_monotonic():

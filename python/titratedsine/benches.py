@@ -6,10 +6,11 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import model
-from .measure import MeasurementError, largest_magnitude, peak_change, startup_time, tone
+from .measure import MeasurementError, frequency_change, largest_magnitude, peak_change, startup_time, tone
 from .spice import EDGE, ROOT, TIMEOUT, Macro, SimulationError, retarget_header
 from .trim import ATRIM_TABLE, BANK_RATIO, FTRIM_CODES, FTRIM_MID, production_trim
 
@@ -19,6 +20,9 @@ MEASURE_STOP  = 16e-6   # s, from .ic near the cycle
 HELD_ENABLE   = 2e-6    # s, EN rises here
 HELD_STOP     = 40e-6
 SETTLED       = 0.01    # largest change of OUT peak between the last two sets of periods
+POINT_STOP    = 40e-6   # s, transistor runs that the model is compared with
+POINT_SETTLED = 1e-3    # largest change of their frequency between the last two sets of periods
+PARALLEL_RUNS = 5       # ngspice runs side by side in the model bench
 
 
 class BenchError(RuntimeError):
@@ -136,27 +140,41 @@ def model_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
     journal = Journal(folder / "model_steps.log")
     vdd, temp, vmid = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP"), _number("SIGNOFF_VMID")
 
-    # block benches at the corner
-    blocks = {}
-    for bench in model.BLOCKS:
-        blocks[bench] = model.run_block(bench, header, netlist, folder / "blocks", root, timeout)
-        journal(f"{bench}: " + "  ".join(f"{name} {value:.6g}" for name, value in blocks[bench].items()))
+    def block(bench, settings=None):
+        figures = model.run_block(bench, header, netlist, folder / "blocks", root, timeout, settings)
+        journal(f"{bench}: " + "  ".join(f"{name} {value:.6g}" for name, value in figures.items()))
+        return figures
 
-    # codes from the production trim at 1.8 V and 27 C
-    macro = _macro(TRIM_VDD, TRIM_TEMP, root, timeout)
-    trimmed = trim_macro(macro, ratio, journal=journal)
-    ftrim, atrim = trimmed.ftrim, trimmed.atrim
-    values = model.parameters(blocks["conductor"], blocks["bank"], blocks["buffer_loop"], atrim)
-    journal("model: " + "  ".join(f"{name} {value:.6g}" for name, value in values.items()))
-
-    # transistors at the corner's own supply and temperature
-    point = _macro(vdd, temp, root, timeout)
-    codes = sorted({0, FTRIM_MID, FTRIM_CODES - 1, ftrim})
-    transistors = {}
-    for code in codes:
+    def point(code, atrim):
         name = f"point_f{code:02d}_a{atrim}"
-        transistors[code] = measured(point, name, code, atrim).frequency
-        journal(f"transistors FTRIM {code:2d}  ATRIM {atrim}  {transistors[code] / 1e6:.6f} MHz  {point.seconds[name]:.1f} s")
+        waveform = corner_macro.transient(name, code, atrim, POINT_STOP)
+        time, out = waveform.time, waveform["v(out)"]
+        frequency, change = tone(time, out).frequency, frequency_change(time, out)
+        journal(f"transistors FTRIM {code:2d}  ATRIM {atrim}  {frequency / 1e6:.6f} MHz  "
+                f"frequency change {change * 100:+.4f} %  {corner_macro.seconds[name]:.1f} s")
+        if abs(change) > POINT_SETTLED:
+            raise MeasurementError(f"{name}: the frequency still moves {change * 100:.3f} % between the last two "
+                                   f"sets of periods at {POINT_STOP * 1e6:g} us")
+        return frequency
+
+    # Each ngspice run is one thread in its own folder, so the runs that do not
+    # wait on each other go side by side.
+    corner_macro = _macro(vdd, temp, root, timeout)
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        bank = pool.submit(block, "bank")
+        buffer = pool.submit(block, "buffer_loop")
+
+        # codes from the production trim at 1.8 V and 27 C
+        trimmed = trim_macro(_macro(TRIM_VDD, TRIM_TEMP, root, timeout), ratio, journal=journal)
+        ftrim, atrim = trimmed.ftrim, trimmed.atrim
+
+        # conductor at the trimmed ATRIM, and the transistors at the corner's own supply and temperature
+        conductor = pool.submit(block, "conductor", {"atrim": atrim})
+        codes = sorted({0, FTRIM_MID, FTRIM_CODES - 1, ftrim})
+        points = {code: pool.submit(point, code, atrim) for code in codes}
+        values = model.parameters(conductor.result(), bank.result(), buffer.result())
+        transistors = {code: future.result() for code, future in points.items()}
+    journal("model: " + "  ".join(f"{name} {value:.6g}" for name, value in values.items()))
 
     # every code on the model
     osdi = root / model.OSDI

@@ -210,6 +210,15 @@ def peak_change(time, signal, periods=PERIODS):
     return last.peak / earlier.peak - 1
 
 
+def frequency_change(time, signal, periods=PERIODS):
+    """Relative change of the frequency from the periods before the last ones to the last ones."""
+    time, signal = _samples(time, signal)
+    last = cycles(time, signal, periods)
+    end = np.searchsorted(time, last.crossings[0], side="right") + 1
+    earlier = cycles(time[:end], signal[:end], periods)
+    return last.frequency / earlier.frequency - 1
+
+
 # ==============================================================================
 # Start-up
 # ==============================================================================

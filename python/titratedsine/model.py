@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .measure import HIGHEST_HARMONIC, MeasurementError, cycles, harmonic_dbc, harmonics, peak_change, tone
 from .spice import ROOT, STEP, SimulationError, run_ngspice
-from .trim import ATRIM_NOMINAL, ATRIM_TABLE, FTRIM_CODES
+from .trim import FTRIM_CODES
 from .waveform import read_wrdata
 
 OSDI          = "build/model/titratedsine.osdi"
@@ -63,22 +63,30 @@ def figures(text, names, source="the log"):
     return values
 
 
-def block_deck(bench, header, netlist, root=ROOT):
-    """A bench deck of the project with the corner's header and cells after its title line."""
+def block_deck(bench, header, netlist, root=ROOT, settings=None):
+    """A bench deck of the project with the corner's header and cells after its title line.
+
+    settings gives new values to .param lines of the deck, each of which must
+    stand there exactly once.
+    """
     path = Path(root) / "benches" / f"{bench}.sp"
     try:
         title, body = path.read_text().split("\n", 1)
     except (OSError, ValueError):
         raise ModelError(f"no bench deck {path}") from None
     body = body.replace("$ROOT", str(Path(root).resolve()))
+    for name, value in (settings or {}).items():
+        body, count = re.subn(rf"(?im)^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value}", body)
+        if count != 1:
+            raise ModelError(f"the {bench} bench holds {count} lines .param {name}, not one")
     return "\n".join([title, f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', body])
 
 
-def run_block(bench, header, netlist, folder, root=ROOT, timeout=None):
+def run_block(bench, header, netlist, folder, root=ROOT, timeout=None, settings=None):
     folder = Path(folder) / bench
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
-    path.write_text(block_deck(bench, header, netlist, root))
+    path.write_text(block_deck(bench, header, netlist, root, settings))
     return figures(run_ngspice(path, timeout), NEEDED[bench], f"the {bench} bench")
 
 
@@ -86,16 +94,15 @@ def run_block(bench, header, netlist, folder, root=ROOT, timeout=None):
 # Parameters
 # ==============================================================================
 
-def parameters(conductor, bank, buffer, atrim=ATRIM_NOMINAL, table=ATRIM_TABLE):
+def parameters(conductor, bank, buffer):
     """Model parameters from the block benches at one corner.
 
     The states' capacitance, the integrators' transconductance and the inner
-    slope come from the conductor bench in place at FTRIM 63 and 1 MHz, and the
-    bank bench takes each bit off. The breakpoints follow Ic, which ATRIM scales
-    by the bias block's table.
+    slope come from the conductor bench in place at FTRIM 63 and 1 MHz, with
+    ATRIM at the code that the model runs, and the bank bench takes each bit
+    off.
     """
     g0 = conductor["g0_us"] * 1e-6
-    scale = table[atrim] / table[ATRIM_NOMINAL]
     values = {
         "gm1":        conductor["int1_gm_us"] * 1e-6,
         "lag1":       conductor["int1_lag_deg"],
@@ -106,8 +113,8 @@ def parameters(conductor, bank, buffer, atrim=ATRIM_NOMINAL, table=ATRIM_TABLE):
         "g_inner_dc": conductor["inner_g0"] * g0,
         "g_high":     conductor["outer_high_g0"] * g0,
         "g_low":      conductor["outer_low_g0"] * g0,
-        "e_high":     conductor["e_plus_mv"] * 1e-3 * scale,
-        "e_low":      conductor["e_minus_mv"] * 1e-3 * scale,
+        "e_high":     conductor["e_plus_mv"] * 1e-3,
+        "e_low":      conductor["e_minus_mv"] * 1e-3,
         "lag_clip":   180 - (conductor["s2_1mhz_deg"] + conductor["s3_1mhz_deg"]) / 2,
         "gain_out":   buffer["closed_loop_gain"],
     }
@@ -187,15 +194,18 @@ def trim_steps(frequencies):
     """(monotonic, largest step in %) of a sweep over every code, lowest code first.
 
     A step counts only when it lowers the frequency by at least half the mean
-    step, the bank's own budget.
+    step, the bank's own budget. Steps are taken on the period, which is linear
+    in the code, so that the budget reads C(k+1) - C(k) of at least half dC at
+    both ends of the range alike.
     """
     frequencies = [float(value) for value in frequencies]
     if len(frequencies) != FTRIM_CODES:
         raise ModelError(f"the sweep holds {len(frequencies)} codes, not {FTRIM_CODES}")
     if not all(math.isfinite(value) and value > 0 for value in frequencies):
         raise ModelError("a frequency of the sweep is not a positive number")
-    mean = (frequencies[0] - frequencies[-1]) / (FTRIM_CODES - 1)
-    steps = [high - low for high, low in zip(frequencies, frequencies[1:])]
+    periods = [1 / value for value in frequencies]
+    mean = (periods[-1] - periods[0]) / (FTRIM_CODES - 1)
+    steps = [longer - shorter for shorter, longer in zip(periods, periods[1:])]
     monotonic = mean > 0 and all(step >= LEAST_STEP * mean for step in steps)
     largest = max(100 * (high / low - 1) for high, low in zip(frequencies, frequencies[1:]))
     return int(monotonic), largest
