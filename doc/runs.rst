@@ -150,3 +150,41 @@ stopped with an error. State D is from the clean-clone CI run of section 3.
 Its worst of the four supply and temperature points of each corner is
 -40.35 dBc (tt), -40.22 dBc (slow) and -40.20 dBc (fast), so the stretch is
 met with little margin.
+
+6. Records of the datasheet
+===========================
+
+The datasheet's records that CI does not make were run on this design with
+int_pair from its extracted layout and the other blocks from their
+schematics. ``make currents`` ran the block_current bench at tt, and its sum
+of 532.88 uA equals the supply bench's figure. ``make plots`` ran the two
+transistor runs at tt (61 s) and the model bench at tt, slow and fast side by
+side, whose sweeps make the trim plot. ``python3 tools/area_estimate.py`` read
+the leaf netlists of ``make netlists``. The noise bench was also run alone at
+each corner with ``signoff sim`` while it was built, and gave the figures that
+the sign-off run prints.
+
+7. Model agreement while the model was built
+============================================
+
+The model bench was run with ``signoff sim`` at each corner after each change
+of the model or its bench. The table below gives freq_error_pct, the largest
+error of the four codes compared.
+
++---+--------------------------------------------------+-------+-------+-------+
+| # | Model and bench                                  | tt    | slow  | fast  |
++===+==================================================+=======+=======+=======+
+| 1 | integrators from int_pair alone (estimate from   | +1.6  |       |       |
+|   | the block figures, FTRIM 32 only)                |       |       |       |
++---+--------------------------------------------------+-------+-------+-------+
+| 2 | in-place admittances, clip parts lagged,         | +0.55 | +0.87 | -0.31 |
+|   | conductor at ATRIM 4                             |       |       |       |
++---+--------------------------------------------------+-------+-------+-------+
+| 3 | 2 with the conductor at the trimmed ATRIM and    | +0.55 | +0.74 | +0.53 |
+|   | 40 us transistor records (final)                 |       |       |       |
++---+--------------------------------------------------+-------+-------+-------+
+
+In state 2 the slow sweep first stopped at code 61, whose 40 us record had
+not settled (design review, finding 37). At fast, state 3 moves the largest
+error from FTRIM 32 to FTRIM 0, where the transistors' 16 us record had read
+0.12 % high.
