@@ -63,14 +63,16 @@ high at code 2.
 ==========
 
 .ci/run prints the wall time of the test command on its last line. On a
-clean clone with an empty HOME and a copy of the shared folder beside it, on
-the 8-core machine, the test command took 529 s. It builds the netlists, the
-int_pair layout and its LVS netlist, runs pytest (87 tests) and runs ``signoff
-run`` on both configurations. int_pair's spec group took 59 s and
-titratedsine's 448 s, with its 32 rows, the mismatch samples and its planted
-fault. The whole of .ci/run, with the apt and pip installs, took about
-9 minutes. int_pair ended with SIGNOFF PASS and titratedsine with SIGNOFF
-OPEN, with 28 of 32 rows met and the other four in signoff/pending.
+clean clone of commit 9c6c058 with an empty HOME and a copy of the shared
+folder beside it, on the 8-core machine, the test command took 1061 s. It
+builds the netlists, the model, the int_pair layout and its LVS netlist, runs
+pytest (133 tests) and runs ``signoff run`` on both configurations.
+int_pair's spec group took 61 s and its two planted faults 67 s, and it ended
+with SIGNOFF PASS. titratedsine's spec group took 692 s, with its 34 rows, the
+mismatch samples and the model bench at each corner, and its two planted
+faults 237 s. It ended with SIGNOFF OPEN, with 31 of 34 rows met and the other
+three (outer_slope_match, equilibrium_sigma and midrail_impedance) in
+signoff/pending. The datasheet's figures are those of this run.
 
 4. Schematic netlist comparison
 ===============================
