@@ -555,3 +555,18 @@ Every row that the loop sets is met with it (sigma_omega, a_over_e, the
 frequency rows), and the model takes it in through the in-place admittances
 of section 31. The follower is not redrawn yet. The row midrail_impedance
 holds it to the plan's figure and stands in signoff/pending.
+
+33. Checks of the model bench
+=============================
+
+Three faults of the model bench were met while it was built and reviewed.
+The 64-code sweep first ran 40 us a code, and at slow the codes above 60 had
+not settled (0.29 % between the last two sets of eight periods), so the bench
+stopped. Each code now runs 60 us. monotonic first took its steps on the
+frequency, which is not linear in the code, so the last step of a healthy bank
+read only 0.53 to 0.55 of the mean step and a whole binary bank with C(0)/dC
+of 61 failed. The steps are now taken on the period, on which half the mean
+step is the bank's own budget at both ends. The transistor runs that the
+model is compared with were the trim's 16 us records, which at slow and
+FTRIM 63 held only eight periods. They are now 40 us long, and their frequency
+must move less than 0.1 % between the last two sets of eight periods.
