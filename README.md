@@ -64,9 +64,10 @@ Every bench of the macro simulates int_pair from its extracted layout.
 The titratedsine datasheet in doc/ gives every row of the specification and
 of the project at each corner with the run that made it, the pins, the trim
 procedure, the model, the noise estimate, the current of each block, the area
-and the plots. Its figures come from the `signoff run` of one clean-clone
-.ci/run of this design, with int_pair from its extracted layout and the
-other blocks from their schematics with estimated wire loads.
+and the plots. Its rows, model and noise figures come from the `signoff
+run` of one clean-clone .ci/run of this design, with int_pair from its
+extracted layout and the other blocks from their schematics with estimated
+wire loads, and the currents, area and plots from the targets of section 3.
 
 int_pair's own configuration ends SIGNOFF PASS (DRC, LVS, the bank rows,
 and both planted faults caught). titratedsine's ends SIGNOFF OPEN: every
@@ -78,6 +79,10 @@ The macro holds no clocked logic. EN, FTRIM[5:0] and ATRIM[2:0] are static
 inputs that drive transistor inverters and switches inside int_pair and the
 bias block, so the sign-off's logic, Liberty and timing items stand N/A with
 that reason.
+
+The start-up and spectrum plots below are a transistor run at tt with the
+extracted int_pair, FTRIM 26 and ATRIM 4, and the trim plot is the Verilog-A
+model's sweep at each corner from the model bench (`make plots`).
 
 ![start-up at tt](doc/startup_tt.png)
 
