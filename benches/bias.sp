@@ -13,10 +13,10 @@ xcas     in  vcn  mid vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 xdiode   mid in   vss vss sky130_fd_pr__nfet_01v8 W=6 L=6   ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends ccii_reference
 
-* clipping section current input (clip_sink and clip_source)
+* clipping section current input (clip_sink and clip_source), four units at 4 Ic
 .subckt clip_reference in vcn vss
-xcas     in  vcn  mid vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode   mid in   vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xcas     in  vcn  mid vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4
+xdiode   mid in   vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=4
 .ends clip_reference
 
 * midrail follower current input
@@ -88,9 +88,9 @@ xls3     ref3     vcn 0    clip_reference
 .control
 set num_threads=1
 
-* the trim's step table, the divider law (23 + k)/(30 - k) against code 4
+* the trim's step table, the divider law (18 + k)/(25 - k) against code 4
 let table = vector(8)
-let table = (23 + table)/(30 - table)/(27/26)
+let table = (18 + table)/(25 - table)/(22/21)
 
 * ==============================================================================
 * Start-up of the integrator tail reference

@@ -93,8 +93,11 @@ set num_threads=1
 * DC sweep of V1 about VM
 * ==============================================================================
 
+* In the sign-off's simulator mode many points of this sweep restart with
+* gmin stepping, about 1.4 s each, so the sweep takes 10 mV steps. Against
+* 4 mV steps no slope moved by more than 0.4 % and the clip levels not at all.
 save v(v1) v(vm) i(vsense) i(vz1) i(vz2) i(vz3) v(rc2) v(rc3)
-dc vv1 0.68 1.12 4m
+dc vv1 0.68 1.12 10m
 
 let state   = v(v1) - v(vm)
 let total   = i(vsense)

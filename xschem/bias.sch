@@ -35,8 +35,8 @@ T {input mirror} 100 240 0 0 0.3 0.3 {}
 T {cascode gate vcp} 340 -400 0 0 0.3 0.3 {}
 T {PMOS reference} 600 -400 0 0 0.3 0.3 {}
 T {cascode gate vcn} 860 -400 0 0 0.3 0.3 {}
-T {Ic divider, a diode of 30 - k units} 1160 -400 0 0 0.3 0.3 {}
-T {Ic to S2, 23 + k units} 2020 -400 0 0 0.3 0.3 {}
+T {Ic divider, a diode of 25 - k units} 1160 -400 0 0 0.3 0.3 {}
+T {Ic to S2, 18 + k units} 2020 -400 0 0 0.3 0.3 {}
 T {Ic to S3, as S2} 2880 -400 0 0 0.3 0.3 {}
 T {integrator 1} 3800 -400 0 0 0.3 0.3 {}
 T {integrator 2} 4320 -400 0 0 0.3 0.3 {}
@@ -192,23 +192,26 @@ C {lab_wire.sym} 1540 200 3 0 {name=l164 lab=na1}
 C {lab_wire.sym} 1540 300 3 0 {name=l165 lab=na2}
 C {lab_wire.sym} 1540 400 3 0 {name=l166 lab=na3}
 C {lab_wire.sym} 1540 500 3 0 {name=l167 lab=na4}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 -200 0 0 {name=DF W=0.5 L=2 mult=23 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 -200 0 0 {name=DF W=1 L=8 mult=18 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 -200 0 1 {name=l27 lab=vdd}
-T {DF holds 23 fixed units, Ic = 0.43 uA (23 + k)/(30 - k)
-is near geometric, about 7.9 % a step} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 150 0 0 {name=NA1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {DF holds 18 fixed units, 4 Ic = 1.64 uA (18 + k)/(25 - k),
+near geometric at 9.5 to 9.9 % a step, -31 and +33 % about
+code 4. Units of 8 um2 hold each output near 0.8 % sigma} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 150 0 0 {name=NA1 W=2 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 150 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 250 0 0 {name=NA2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 250 0 0 {name=NA2 W=2 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 250 0 1 {name=l169 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 350 0 0 {name=NA3 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 350 0 0 {name=NA3 W=2 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 350 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 450 0 0 {name=NA4 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 450 0 0 {name=NA4 W=2 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 450 0 1 {name=l171 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 550 0 0 {name=NA5 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 550 0 0 {name=NA5 W=2 L=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 550 0 1 {name=l172 lab=vss}
-T {five NR units in series,
-0.43 uA into the divider at tt,
-near a fifth of 2.5 uA less the stack's body effect} 1600 380 0 0 0.2 0.2 {}
+T {four stacks of five NR units in series,
+1.7 uA into the divider at tt, near four
+fifths of 2.5 uA less the stacks' body effect.
+Four times Ic, so the divider's gates settle
+within about 2.5 us of a supply ramp} 1600 380 0 0 0.2 0.2 {}
 
 N 1440 -230 1440 -250 {lab=vdd}
 C {lab_pin.sym} 1440 -250 0 1 {name=l29 lab=vdd}
@@ -216,7 +219,7 @@ N 1400 -280 1400 -200 {lab=pa}
 N 1440 -170 1440 -130 {lab=d0}
 N 1440 -70 1440 -40 {lab=pa}
 C {lab_wire.sym} 1440 -150 3 0 {name=l30 lab=d0}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 -200 0 0 {name=DU0 W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -200 0 0 {name=DU0 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 -200 0 1 {name=l31 lab=vdd}
 T {bit 0 unit} 1530 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 -100 0 0 {name=DS0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -231,7 +234,7 @@ N 1600 -280 1600 -200 {lab=pa}
 N 1640 -170 1640 -130 {lab=d1}
 N 1640 -70 1640 -40 {lab=pa}
 C {lab_wire.sym} 1640 -150 3 0 {name=l35 lab=d1}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 -200 0 0 {name=DU1 W=0.5 L=2 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -200 0 0 {name=DU1 W=1 L=8 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1640 -200 0 1 {name=l36 lab=vdd}
 T {bit 1 units} 1730 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -100 0 0 {name=DS1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -246,7 +249,7 @@ N 1800 -280 1800 -200 {lab=pa}
 N 1840 -170 1840 -130 {lab=d2}
 N 1840 -70 1840 -40 {lab=pa}
 C {lab_wire.sym} 1840 -150 3 0 {name=l40 lab=d2}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 -200 0 0 {name=DU2 W=0.5 L=2 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -200 0 0 {name=DU2 W=1 L=8 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 -200 0 1 {name=l41 lab=vdd}
 T {bit 2 units} 1930 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -100 0 0 {name=DS2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -266,11 +269,11 @@ N 2500 -40 2700 -40 {lab=c2}
 N 2100 70 2100 100 {lab=i_s2}
 N 2100 100 2140 100 {lab=i_s2}
 C {lab_wire.sym} 2100 -100 3 0 {name=l45 lab=c2}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -200 0 0 {name=CF2 W=0.5 L=2 mult=23 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -200 0 0 {name=CF2 W=1 L=8 mult=18 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 -200 0 1 {name=l46 lab=vdd}
 T {same unit as the diode side, so Ic follows
-(23 + k)/(30 - k) at every corner and temperature} 2120 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 40 0 0 {name=CC2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+(18 + k)/(25 - k) at every corner and temperature} 2120 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 40 0 0 {name=CC2 W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 40 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 2060 40 0 0 {name=l48 lab=vcp}
 T {cascode, holds the units
@@ -282,7 +285,7 @@ N 2260 -280 2260 -200 {lab=pa}
 N 2300 -170 2300 -130 {lab=c20}
 N 2300 -70 2300 -40 {lab=c2}
 C {lab_wire.sym} 2300 -150 3 0 {name=l50 lab=c20}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -200 0 0 {name=CU20 W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -200 0 0 {name=CU20 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 -200 0 1 {name=l51 lab=vdd}
 T {bit 0 unit} 2390 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 -100 0 0 {name=CS20 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -297,7 +300,7 @@ N 2460 -280 2460 -200 {lab=pa}
 N 2500 -170 2500 -130 {lab=c21}
 N 2500 -70 2500 -40 {lab=c2}
 C {lab_wire.sym} 2500 -150 3 0 {name=l55 lab=c21}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 -200 0 0 {name=CU21 W=0.5 L=2 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 -200 0 0 {name=CU21 W=1 L=8 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 -200 0 1 {name=l56 lab=vdd}
 T {bit 1 units} 2590 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 -100 0 0 {name=CS21 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -312,7 +315,7 @@ N 2660 -280 2660 -200 {lab=pa}
 N 2700 -170 2700 -130 {lab=c22}
 N 2700 -70 2700 -40 {lab=c2}
 C {lab_wire.sym} 2700 -150 3 0 {name=l60 lab=c22}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 -200 0 0 {name=CU22 W=0.5 L=2 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -200 0 0 {name=CU22 W=1 L=8 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2700 -200 0 1 {name=l61 lab=vdd}
 T {bit 2 units} 2790 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -100 0 0 {name=CS22 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -332,10 +335,10 @@ N 3360 -40 3560 -40 {lab=c3}
 N 2960 70 2960 100 {lab=i_s3}
 N 2960 100 3000 100 {lab=i_s3}
 C {lab_wire.sym} 2960 -100 3 0 {name=l65 lab=c3}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -200 0 0 {name=CF3 W=0.5 L=2 mult=23 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -200 0 0 {name=CF3 W=1 L=8 mult=18 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 -200 0 1 {name=l66 lab=vdd}
 T {CF3 as CF2} 2980 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 40 0 0 {name=CC3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2940 40 0 0 {name=CC3 W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2960 40 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2920 40 0 0 {name=l68 lab=vcp}
 T {cascode, as CC2} 3050 30 0 0 0.2 0.2 {}
@@ -346,7 +349,7 @@ N 3120 -280 3120 -200 {lab=pa}
 N 3160 -170 3160 -130 {lab=c30}
 N 3160 -70 3160 -40 {lab=c3}
 C {lab_wire.sym} 3160 -150 3 0 {name=l70 lab=c30}
-C {sky130_fd_pr/pfet_01v8.sym} 3140 -200 0 0 {name=CU30 W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 -200 0 0 {name=CU30 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3160 -200 0 1 {name=l71 lab=vdd}
 T {bit 0 unit} 3250 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3140 -100 0 0 {name=CS30 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -361,7 +364,7 @@ N 3320 -280 3320 -200 {lab=pa}
 N 3360 -170 3360 -130 {lab=c31}
 N 3360 -70 3360 -40 {lab=c3}
 C {lab_wire.sym} 3360 -150 3 0 {name=l75 lab=c31}
-C {sky130_fd_pr/pfet_01v8.sym} 3340 -200 0 0 {name=CU31 W=0.5 L=2 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3340 -200 0 0 {name=CU31 W=1 L=8 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3360 -200 0 1 {name=l76 lab=vdd}
 T {bit 1 units} 3450 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3340 -100 0 0 {name=CS31 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -376,7 +379,7 @@ N 3520 -280 3520 -200 {lab=pa}
 N 3560 -170 3560 -130 {lab=c32}
 N 3560 -70 3560 -40 {lab=c3}
 C {lab_wire.sym} 3560 -150 3 0 {name=l80 lab=c32}
-C {sky130_fd_pr/pfet_01v8.sym} 3540 -200 0 0 {name=CU32 W=0.5 L=2 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -200 0 0 {name=CU32 W=1 L=8 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3560 -200 0 1 {name=l81 lab=vdd}
 T {bit 2 units} 3650 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3540 -100 0 0 {name=CS32 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

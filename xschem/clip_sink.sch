@@ -130,16 +130,16 @@ N 1300 170 1300 90 {lab=ib}
 N 1300 90 1320 90 {lab=ib}
 C {lab_pin.sym} 820 -60 0 0 {name=l15 lab=ib}
 C {lab_wire.sym} 820 45 3 0 {name=l16 lab=nb}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MBC W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MBC W=0.5 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 0 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=vcn}
 T {low-voltage cascode at the density
 of the sink fingers, same Vds} 790 -55 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 90 0 1 {name=MB W=0.6 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 90 0 1 {name=MB W=2.5 L=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 90 0 0 {name=l19 lab=vss}
-T {one nfet unit near moderate
-inversion, matches in less gate
-area than weak inversion} 800 125 0 1 0.2 0.2 {}
+T {four 50 um2 nfet units at 4 Ic
+in moderate inversion, so M6 and
+M8 copy ib within 0.35 % sigma} 800 125 0 1 0.2 0.2 {}
 
 N 1100 -170 1100 -140 {lab=pz}
 N 1100 -80 1100 -50 {lab=z}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1100 0 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=l27 lab=vcn}
 T {scaled with M8
 as M6C with M6} 1190 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 90 0 0 {name=M8 W=0.6 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 90 0 0 {name=M8 W=2.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 90 0 1 {name=l28 lab=vss}
 N 1100 120 1100 140 {lab=vss}
 C {lab_pin.sym} 1100 140 0 1 {name=l29 lab=vss}
@@ -197,18 +197,18 @@ C {lab_pin.sym} 1360 0 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1400 0 0 1 {name=l37 lab=vcn}
 T {cascode scaled with M6,
 so M6 and M8 see one Vds} 1450 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 90 0 0 {name=M6 W=0.6 L=3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 90 0 0 {name=M6 W=2.5 L=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 90 0 1 {name=l38 lab=vss}
 N 1360 120 1360 140 {lab=vss}
 C {lab_pin.sym} 1360 140 0 1 {name=l39 lab=vss}
-T {X sink, four MB units,
-limits X sinking to 4 ib} 1450 80 0 0 0.2 0.2 {}
+T {X sink, as MB, limits
+X sinking to 4 Ic} 1450 80 0 0 0.2 0.2 {}
 T {gain-node clamp} 1720 -340 0 0 0.3 0.3 {}
 N 1760 -280 1760 -230 {lab=vdd}
 C {lab_pin.sym} 1760 -280 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=MR1 W=1.5 L=2.4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 -200 0 1 {name=l41 lab=vdd}
-T {twenty M5 units at a seventh
+T {twenty M5 units at a quarter
 of Ic, so ra rests where
 M5 is nearly off} 1800 -250 0 0 0.2 0.2 {}
 N 1720 -200 1700 -200 {lab=ra}
@@ -232,8 +232,9 @@ C {lab_wire.sym} 1960 0 0 0 {name=l44 lab=vr}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 90 0 0 {name=MI W=0.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 90 0 0 {name=l45 lab=ib}
 C {lab_pin.sym} 1760 90 0 1 {name=l46 lab=vss}
-T {long device, about a
-seventh of ib} 1800 80 0 0 0.2 0.2 {}
+T {long device, about a quarter
+of Ic. W=0.42 at this length
+stops the operating point at slow} 1800 80 0 0 0.2 0.2 {}
 N 1760 120 1760 190 {lab=vss}
 C {lab_pin.sym} 1760 190 0 1 {name=l47 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MCL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

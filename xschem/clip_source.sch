@@ -163,10 +163,10 @@ N 1380 120 1380 140 {lab=vss}
 C {lab_pin.sym} 1380 140 0 1 {name=l22 lab=vss}
 C {lab_wire.sym} 1380 -155 3 0 {name=l23 lab=px}
 C {lab_wire.sym} 1380 45 3 0 {name=l24 lab=sx}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 1 {name=M10 W=1.5 L=2.4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 1 {name=M10 W=8 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l25 lab=vdd}
-T {X source, four units of MP,
-limits X sourcing to 4 Ic} 1470 -250 0 0 0.2 0.2 {}
+T {X source, as MP, limits
+X sourcing to 4 Ic} 1470 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -110 0 1 {name=M10C W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -110 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1420 -110 0 1 {name=l27 lab=vcp}
@@ -205,7 +205,7 @@ N 1780 30 1780 60 {lab=sz}
 N 1780 120 1780 190 {lab=vss}
 C {lab_wire.sym} 1780 -155 3 0 {name=l33 lab=pz}
 C {lab_wire.sym} 1780 45 3 0 {name=l34 lab=sz}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 1 {name=M11 W=1.5 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 1 {name=M11 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -200 0 0 {name=l35 lab=vdd}
 T {one unit of four, so the
 section is 1/Rc and the
@@ -234,23 +234,26 @@ N 2140 30 2140 60 {lab=pn}
 N 2140 120 2140 190 {lab=vss}
 C {lab_wire.sym} 2140 -155 3 0 {name=l42 lab=pp}
 C {lab_wire.sym} 2140 45 3 0 {name=l43 lab=pn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -200 0 0 {name=MP W=1.5 L=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -200 0 0 {name=MP W=8 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 -200 0 1 {name=l44 lab=vdd}
-T {pfet unit near moderate inversion
-at Ic from MN, so the clip level
-follows Ic, M10 and M11 copy it} 2230 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -110 0 1 {name=MPC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {four 64 um2 pfet units at 4 Ic from MN,
+so the clip level follows Ic. Standard Vt,
+whose mismatch is half the lvt one, at
+W/L = 1 so that pr leaves MNC its Vds
+at slow and ATRIM 7. M10 copies it
+within 0.7 % sigma} 2230 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -110 0 1 {name=MPC W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2140 -110 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 2180 -110 0 1 {name=l46 lab=vcp}
 T {low-voltage cascode of
 the PMOS reference} 2230 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 1 {name=MNC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 1 {name=MNC W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 0 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 2180 0 0 1 {name=l48 lab=vcn}
 T {cascode of MN} 2230 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 90 0 1 {name=MN W=0.6 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 90 0 1 {name=MN W=2.5 L=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 90 0 0 {name=l49 lab=vss}
-T {one unit, turns ib into
+T {as MB, turns ib into
 the PMOS reference} 2230 120 0 0 0.2 0.2 {}
 
 N 2180 90 2360 90 {lab=ib}
@@ -262,23 +265,23 @@ N 2420 30 2420 60 {lab=nb}
 N 2420 120 2420 190 {lab=vss}
 C {lab_pin.sym} 2420 -60 0 1 {name=l50 lab=ib}
 C {lab_wire.sym} 2420 45 3 0 {name=l51 lab=nb}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 0 0 1 {name=MBC W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 0 0 1 {name=MBC W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 0 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 2460 0 0 1 {name=l53 lab=vcn}
 T {low-voltage cascode,
 reference at the
 mirror Vds} 2510 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 90 0 0 {name=MB W=0.6 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 90 0 0 {name=MB W=2.5 L=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 90 0 1 {name=l54 lab=vss}
-T {nfet unit near moderate inversion,
-matches in less gate area
-than weak inversion} 2510 80 0 0 0.2 0.2 {}
+T {four 50 um2 nfet units at 4 Ic
+in moderate inversion, so MN
+copies ib within 0.35 % sigma} 2510 80 0 0 0.2 0.2 {}
 T {gain-node clamp} 2840 -340 0 0 0.3 0.3 {}
 N 2880 -280 2880 -230 {lab=vdd}
 C {lab_pin.sym} 2880 -280 0 1 {name=l60 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -200 0 0 {name=MR1 W=1.5 L=2.4 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2880 -200 0 1 {name=l61 lab=vdd}
-T {twenty M5 units at a seventh
+T {twenty M5 units at a quarter
 of Ic, so ra rests where
 M5 is nearly off} 2920 -250 0 0 0.2 0.2 {}
 N 2840 -200 2820 -200 {lab=ra}
@@ -302,8 +305,9 @@ C {lab_wire.sym} 3080 0 0 0 {name=l64 lab=vr}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 90 0 0 {name=MI W=0.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 90 0 0 {name=l65 lab=ib}
 C {lab_pin.sym} 2880 90 0 1 {name=l66 lab=vss}
-T {long device, about a
-seventh of ib} 2920 80 0 0 0.2 0.2 {}
+T {long device, about a quarter
+of Ic. W=0.42 at this length
+stops the operating point at slow} 2920 80 0 0 0.2 0.2 {}
 N 2880 120 2880 190 {lab=vss}
 C {lab_pin.sym} 2880 190 0 1 {name=l67 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 0 0 0 {name=MCL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
