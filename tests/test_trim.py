@@ -86,9 +86,10 @@ def test_retry_stops_at_the_ends():
 
 def test_table_is_geometric_about_code_four():
     assert ATRIM_TABLE[4] == 1.0
-    assert ATRIM_TABLE[5] / ATRIM_TABLE[4] == pytest.approx((28 / 25) / (27 / 26))
-    assert ATRIM_TABLE[0] == pytest.approx((23 / 30) / (27 / 26))
-    assert ATRIM_TABLE[7] == pytest.approx((30 / 23) / (27 / 26))
+    assert ATRIM_TABLE[5] / ATRIM_TABLE[4] == pytest.approx((23 / 20) / (22 / 21))
+    assert ATRIM_TABLE[0] == pytest.approx((18 / 25) / (22 / 21))
+    assert ATRIM_TABLE[7] == pytest.approx((25 / 18) / (22 / 21))
+    assert ATRIM_TABLE == pytest.approx([(18 + code) / (25 - code) / (22 / 21) for code in range(8)])
 
 
 TABLE = ATRIM_TABLE
@@ -97,15 +98,38 @@ BEYOND_BOTTOM = TABLE[0] - 0.6 * (TABLE[1] - TABLE[0])
 
 
 @pytest.mark.parametrize("peak, code", [(0.25, 4), (0.25 / TABLE[6], 6), (0.25 / TABLE[3], 3),
-                                        (0.25 / TABLE[7], 7), (0.25 / TABLE[0], 0), (0.22, 6), (0.285, 2)])
+                                        (0.25 / TABLE[7], 7), (0.25 / TABLE[0], 0), (0.22, 5), (0.205, 6),
+                                        (0.27, 3), (0.30, 2), (0.33, 1)])
 def test_amplitude_code(peak, code):
     assert atrim_code(peak) == code
 
 
-@pytest.mark.parametrize("peak", [0.25 / BEYOND_TOP, 0.15, 0.25 / BEYOND_BOTTOM, 0.4])
-def test_amplitude_outside_the_trim_range_raises(peak):
-    with pytest.raises(TrimRangeError):
-        atrim_code(peak)
+# Between codes 5 and 6 the target lies nearer one predicted peak than the other.
+@pytest.mark.parametrize("peak, code", [(0.219, 5), (0.215, 6)])
+def test_amplitude_code_takes_the_nearer_of_two(peak, code):
+    nearer, farther = sorted((5, 6), key=lambda other: abs(peak * TABLE[other] - 0.25))
+    assert nearer == code
+    assert abs(peak * TABLE[farther] - 0.25) - abs(peak * TABLE[nearer] - 0.25) > 2e-3
+    assert atrim_code(peak) == code
+
+
+def test_amplitude_code_is_nearest_in_volts():
+    # 238.3 mV at code 5 against 261.9 mV at code 6; a ratio to the target would pick 6.
+    assert 0.25 / (0.2172 * TABLE[5]) > 0.2172 * TABLE[6] / 0.25
+    assert atrim_code(0.2172) == 5
+
+
+@pytest.mark.parametrize("peak, code", [(0.25 / BEYOND_TOP, 7), (0.15, 7), (0.05, 7),
+                                        (0.25 / BEYOND_BOTTOM, 0), (0.4, 0), (1.2, 0)])
+def test_amplitude_beyond_the_table_takes_an_end_code(peak, code):
+    assert atrim_code(peak) == code
+
+
+@pytest.mark.parametrize("peak, table", [(0.0, TABLE), (-0.2, TABLE), (0.25, [1.0]), (0.25, [0.9, 1.0]),
+                                         (0.25, [0.8, 0.9, 1.0, 0.0, 1.0])])
+def test_amplitude_code_rejects_bad_input(peak, table):
+    with pytest.raises(ValueError):
+        atrim_code(peak, table)
 
 
 def test_amplitude_table_is_an_argument():
@@ -161,11 +185,12 @@ def test_retry_that_is_worse_is_dropped():
 
 
 def test_amplitude_after_frequency():
-    measure, runs = part(0.92e6, 0.22)
+    measure, runs = part(0.92e6, 0.205)
     result = production_trim(measure, RATIO)
     assert result.atrim == 6
     assert runs[-1] == (result.ftrim, 6)
-    assert result.peak == pytest.approx(0.22 * ATRIM_TABLE[6])
+    assert result.peak == pytest.approx(0.205 * ATRIM_TABLE[6])
+    assert result.peak_nominal == 0.205
 
 
 def test_frequency_verified_again_after_amplitude():
@@ -179,6 +204,7 @@ def test_frequency_verified_again_after_amplitude():
     assert result.ftrim == 54
     assert result.frequency == pytest.approx(1.0001e6 * 1.0025)
     assert [(step.ftrim, step.atrim) for step in result.steps][-2:] == [(53, 5), (54, 5)]
+    assert result.peak_nominal == pytest.approx(0.2357)
 
 
 def test_trim_out_of_range_stops_after_one_run():
@@ -186,6 +212,72 @@ def test_trim_out_of_range_stops_after_one_run():
     with pytest.raises(TrimRangeError):
         production_trim(measure, RATIO)
     assert runs == [(32, 4)]
+
+
+# ==============================================================================
+# Amplitude window
+# ==============================================================================
+
+def centred_part(peak4, verified=None):
+    """A part at 1 MHz on code 32 whose peak follows the table, or is verified at the given value away from ATRIM 4."""
+    runs = []
+
+    def measure(ftrim, atrim):
+        runs.append((ftrim, atrim))
+        peak = peak4 * ATRIM_TABLE[atrim] if verified is None or atrim == 4 else verified
+        return bank_frequency(1.0e6, ftrim), peak
+
+    return measure, runs
+
+
+def test_low_part_accepted_at_the_top_code():
+    measure, runs = centred_part(0.165, verified=0.223)
+    result = production_trim(measure, RATIO)
+    assert (result.ftrim, result.atrim) == (32, 7)
+    assert result.peak == 0.223
+    assert result.peak_nominal == 0.165
+    assert runs == [(32, 4), (32, 7)]
+
+
+def test_part_near_the_end_takes_code_seven():
+    measure, runs = centred_part(0.191)
+    result = production_trim(measure, RATIO)
+    assert result.atrim == 7
+    assert result.peak == pytest.approx(0.191 * ATRIM_TABLE[7])
+
+
+def test_high_part_takes_code_zero():
+    measure, runs = centred_part(0.370, verified=0.262)
+    result = production_trim(measure, RATIO)
+    assert result.atrim == 0
+    assert result.peak == 0.262
+    assert result.peak_nominal == 0.370
+
+
+def test_low_verified_peak_is_refused():
+    measure, runs = centred_part(0.160, verified=0.201)
+    with pytest.raises(TrimRangeError, match=r"201 mV verified at FTRIM 32  ATRIM 7") as refused:
+        production_trim(measure, RATIO)
+    assert "160 mV at FTRIM 32  ATRIM 4" in str(refused.value)
+    assert refused.value.result.peak == 0.201
+    assert refused.value.result.peak_nominal == 0.160
+    assert runs == [(32, 4), (32, 7)]
+
+
+def test_high_verified_peak_is_refused():
+    measure, runs = centred_part(0.420, verified=0.291)
+    with pytest.raises(TrimRangeError, match=r"291 mV verified at FTRIM 32  ATRIM 0 .* outside 206 to 290 mV"):
+        production_trim(measure, RATIO)
+
+
+@pytest.mark.parametrize("verified, accepted", [(0.206, True), (0.290, True), (0.2059, False), (0.2901, False)])
+def test_window_edges(verified, accepted):
+    measure, runs = centred_part(0.191, verified=verified)
+    if accepted:
+        assert production_trim(measure, RATIO).peak == verified
+    else:
+        with pytest.raises(TrimRangeError):
+            production_trim(measure, RATIO)
 
 
 # ==============================================================================

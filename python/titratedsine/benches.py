@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -44,6 +45,27 @@ def _number(name):
         return float(_setting(name))
     except ValueError:
         raise BenchError(f"{name} = {os.environ[name]!r} is not a number") from None
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    """The corner or mismatch sample that a bench runs at, as signoff gives it."""
+
+    header: str             # models, seed, .temp and parameters
+    netlist: Path           # leaf cells
+    folder: Path            # run folder
+    vdd: float
+    temp: float
+    vmid: float
+
+    @classmethod
+    def from_signoff(cls):
+        return cls(Path(_setting("SIGNOFF_HEADER")).read_text(), Path(_setting("SIGNOFF_NETLIST")),
+                   Path(_setting("SIGNOFF_DIR")), _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP"),
+                   _number("SIGNOFF_VMID"))
+
+    def macro(self, vdd, temp, root=ROOT, timeout=TIMEOUT):
+        return Macro(self.folder, retarget_header(self.header, vdd, temp), [self.netlist], root, timeout)
 
 
 class Journal:
@@ -89,36 +111,47 @@ def trim_macro(macro, ratio=BANK_RATIO, table=ATRIM_TABLE, journal=None, tones=N
     return result
 
 
-def _macro(vdd, temp, root, timeout):
-    header = Path(_setting("SIGNOFF_HEADER")).read_text()
-    folder = Path(_setting("SIGNOFF_DIR"))
-    return Macro(folder, retarget_header(header, vdd, temp), [_setting("SIGNOFF_NETLIST")], root, timeout)
+def out_level_mv(found, vmid):
+    return (found.level - vmid) * 1e3
 
 
-def trim_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
-    macro = _macro(TRIM_VDD, TRIM_TEMP, root, timeout)
-    result = trim_macro(macro, ratio, journal=Journal(macro.folder / "trim_steps.log"))
-    return {"freq_mhz": result.frequency / 1e6, "ftrim_code": result.ftrim, "atrim_code": result.atrim}
+def trim_figures(result, tones, vmid):
+    """Figures of a trim from its result and the tones of its runs, kept by their codes."""
+    final = tones[result.ftrim, result.atrim]
+    return {"freq_mhz": result.frequency / 1e6, "ftrim_code": result.ftrim, "atrim_code": result.atrim,
+            "peak_nominal_mv": result.peak_nominal * 1e3, "amplitude_mv": result.peak * 1e3,
+            "thd_dbc": final.thd_dbc, "h2_dbc": final.h2_dbc, "out_level_mv": out_level_mv(final, vmid)}
+
+
+def trim_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT, corner=None):
+    corner = corner or Corner.from_signoff()
+    macro = corner.macro(TRIM_VDD, TRIM_TEMP, root, timeout)
+    tones = {}
+    result = trim_macro(macro, ratio, journal=Journal(corner.folder / "trim_steps.log"), tones=tones)
+    return trim_figures(result, tones, corner.vmid)
 
 
 # ==============================================================================
 # Held codes at the point
 # ==============================================================================
 
-def held_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
-    macro = _macro(TRIM_VDD, TRIM_TEMP, root, timeout)
-    journal = Journal(macro.folder / "held_steps.log")
-    result = trim_macro(macro, ratio, journal=journal)
+def held_point(corner, root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
+    """Production trim at 1.8 V and 27 C, then start-up from hold at the corner's own supply and temperature.
+
+    Returns the trim, OUT's tone at the point and the bench's figures.
+    """
+    journal = Journal(corner.folder / "held_steps.log")
+    result = trim_macro(corner.macro(TRIM_VDD, TRIM_TEMP, root, timeout), ratio, journal=journal)
 
     # start-up from hold
-    vdd, temp = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP")
-    point = _macro(vdd, temp, root, timeout)
+    point = corner.macro(corner.vdd, corner.temp, root, timeout)
     waveform = point.transient("held", result.ftrim, result.atrim, HELD_STOP, enable_at=HELD_ENABLE)
     time, out = waveform.time, waveform["v(out)"]
     final = tone(time, out)
     change = peak_change(time, out)
-    journal(f"held at {vdd:g} V, {temp:g} C: {final.frequency / 1e6:.6f} MHz  {final.peak * 1e3:.2f} mV  "
-            f"THD {final.thd_dbc:.2f} dBc  peak change {change * 100:.3f} %  {point.seconds['held']:.1f} s")
+    journal(f"held at {corner.vdd:g} V, {corner.temp:g} C: {final.frequency / 1e6:.6f} MHz  "
+            f"{final.peak * 1e3:.2f} mV  THD {final.thd_dbc:.2f} dBc  peak change {change * 100:.3f} %  "
+            f"{point.seconds['held']:.1f} s")
 
     # A start-up still under way by the end would be timed against a low final amplitude.
     if abs(change) > SETTLED:
@@ -126,8 +159,15 @@ def held_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
                                f"periods at {HELD_STOP * 1e6:g} us")
     startup = startup_time(time, out, HELD_ENABLE + EDGE / 2, final.level, final.peak)
 
-    return {"drift_pct": 100 * (final.frequency / result.frequency - 1), "amplitude_mv": final.peak * 1e3,
-            "thd_dbc": final.thd_dbc, "h2_dbc": final.h2_dbc, "h3_dbc": final.h3_dbc, "startup_us": startup * 1e6}
+    figures = {"drift_pct": 100 * (final.frequency / result.frequency - 1), "amplitude_mv": final.peak * 1e3,
+               "thd_dbc": final.thd_dbc, "h2_dbc": final.h2_dbc, "h3_dbc": final.h3_dbc,
+               "startup_us": startup * 1e6, "out_level_mv": out_level_mv(final, corner.vmid)}
+    return result, final, figures
+
+
+def held_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT, corner=None):
+    result, final, figures = held_point(corner or Corner.from_signoff(), root, ratio, timeout)
+    return figures
 
 
 # ==============================================================================
@@ -159,13 +199,14 @@ def model_bench(root=ROOT, ratio=BANK_RATIO, timeout=TIMEOUT):
 
     # Each ngspice run is one thread in its own folder, so the runs that do not
     # wait on each other go side by side.
-    corner_macro = _macro(vdd, temp, root, timeout)
+    corner = Corner.from_signoff()
+    corner_macro = corner.macro(vdd, temp, root, timeout)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         bank = pool.submit(block, "bank")
         buffer = pool.submit(block, "buffer_loop")
 
         # codes from the production trim at 1.8 V and 27 C
-        trimmed = trim_macro(_macro(TRIM_VDD, TRIM_TEMP, root, timeout), ratio, journal=journal)
+        trimmed = trim_macro(corner.macro(TRIM_VDD, TRIM_TEMP, root, timeout), ratio, journal=journal)
         ftrim, atrim = trimmed.ftrim, trimmed.atrim
 
         # conductor at the trimmed ATRIM, and the transistors at the corner's own supply and temperature

@@ -58,6 +58,37 @@ def typical_header(pdk_root, vdd=1.8, temp=27, vmid=0.9, ibias=10e-6, options="r
                       f".param vdd={vdd:g}", f".param vmid={vmid:g}", f".param ibias={ibias:g}"]) + "\n"
 
 
+# The kit's files for each process and each level of the passives, as signoff's
+# own headers include them. The rescap files call the nominal level typical.
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+PROCESSES   = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES    = {"low": "low", "nom": "typical", "high": "high"}
+
+
+def corner_header(pdk_root, process="tt", res="nom", cap="nom", vdd=1.8, temp=27, vmid=0.9, ibias=10e-6,
+                  seed=1, mismatch=False, options="reltol=1e-4"):
+    """A header as signoff writes it for a corner, or for the mismatch sample of that seed."""
+    if process not in PROCESSES or res not in PASSIVES or cap not in PASSIVES:
+        raise SimulationError(f"no corner {process} with res {res} and cap {cap}")
+    combined = Path(pdk_root) / "sky130A/libs.tech/combined"
+    rescap = f"rescap/res_{PASSIVES[res]}__cap_{PASSIVES[cap]}"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice", *(f"continuous/{name}.spice" for name in MODEL_FILES),
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"{rescap}.spice", f"{rescap}__lin.spice"]
+    missing = [name for name in files if not (combined / name).is_file()]
+    if missing:
+        raise SimulationError(f"no model file {', '.join(missing)} in {combined}")
+
+    title = f"* {process} res {res} cap {cap} temp={temp:g} vdd={vdd:g}" + (f" sample {seed}" if mismatch else "")
+    lines = [title, f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {combined / name}" for name in files]
+    lines += [f".option seed={seed} {options}", f".temp {temp:g}", f".param vdd={vdd:g}", f".param vmid={vmid:g}",
+              f".param ibias={ibias:g}"]
+    return "\n".join(lines) + "\n"
+
+
 # ==============================================================================
 # Decks
 # ==============================================================================

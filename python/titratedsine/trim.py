@@ -13,14 +13,19 @@ BANK_RATIO       = 103      # C(32)/dC of each frequency bank in the loop, fitte
 FTRIM_MID        = 32
 FTRIM_CODES      = 64
 ATRIM_NOMINAL    = 4
-# Ic of the bias block's divider, (23 + k)/(30 - k) units of one size, against
-# the nominal code; the bias bench shows the law within 0.6 % at every corner.
-ATRIM_TABLE      = tuple((23 + code) * (30 - ATRIM_NOMINAL) / ((30 - code) * (23 + ATRIM_NOMINAL))
+# Ic of the bias block's divider, (18 + k)/(25 - k) units of one size, over its
+# value at the nominal code. The bias bench checks the law at every corner.
+ATRIM_TABLE      = tuple((18 + code) * (25 - ATRIM_NOMINAL) / ((25 - code) * (18 + ATRIM_NOMINAL))
                          for code in range(8))
+# keeps the held amplitude's -2.8 % and +3.4 % over supply and temperature inside 200 to 300 mV
+PEAK_LOW         = 0.206    # V, at OUT
+PEAK_HIGH        = 0.290
 
 
 class TrimRangeError(ValueError):
-    pass
+    def __init__(self, message, result=None):
+        super().__init__(message)
+        self.result = result    # the refused trim, where it got as far as the final codes
 
 
 @dataclasses.dataclass(frozen=True)
@@ -37,6 +42,7 @@ class Result:
     atrim: int
     frequency: float        # Hz, at both final codes
     peak: float             # V, at both final codes
+    peak_nominal: float     # V, at ATRIM 4 and the FTRIM that the frequency trim chose
     steps: tuple            # every run, in order
 
 
@@ -83,20 +89,14 @@ def ftrim_retry(code, frequency, ratio=BANK_RATIO, target=TARGET_HZ):
 def atrim_code(peak, table=ATRIM_TABLE, nominal=ATRIM_NOMINAL, target=TARGET_PEAK):
     """Code whose predicted peak lies closest to the target, from the peak at the nominal code.
 
-    The table is extended by one step beyond each end, so a target that lies
-    more than half a step outside the table picks a missing code.
+    A peak beyond the reach of the table gets the end code nearer the target.
     """
     if peak <= 0:
         raise ValueError("the measured peak must be positive")
-    if len(table) < 2 or any(value <= 0 for value in table):
-        raise ValueError("the table needs two or more positive values")
-    extended = [2 * table[0] - table[1], *table, 2 * table[-1] - table[-2]]
-    predicted = [peak * value / table[nominal] for value in extended]
-    code = closest(predicted, target) - 1
-    if not 0 <= code < len(table):
-        raise TrimRangeError(f"{peak * 1e3:.4g} mV at ATRIM {nominal} has no code within half a step "
-                             f"of {target * 1e3:.4g} mV in 0 to {len(table) - 1}")
-    return code
+    if len(table) < 2 or not 0 <= nominal < len(table) or any(value <= 0 for value in table):
+        raise ValueError("the table needs two or more positive values, the nominal code's among them")
+    predicted = [peak * value / table[nominal] for value in table]
+    return closest(predicted, target)
 
 
 # ==============================================================================
@@ -105,7 +105,7 @@ def atrim_code(peak, table=ATRIM_TABLE, nominal=ATRIM_NOMINAL, target=TARGET_PEA
 
 def production_trim(measure, ratio=BANK_RATIO, table=ATRIM_TABLE, target=TARGET_HZ, target_peak=TARGET_PEAK,
                     log=None):
-    """Frequency first, then amplitude.
+    """Frequency first, then amplitude. A part whose peak at the final codes lies outside the window is refused.
 
     measure(ftrim, atrim) runs the macro with both codes applied while disabled
     and then released, and returns (frequency in Hz, peak in V).
@@ -141,4 +141,11 @@ def production_trim(measure, ratio=BANK_RATIO, table=ATRIM_TABLE, target=TARGET_
     if other is not None:
         tried = [final, run(other, final.atrim)]
         final = tried[closest([step.frequency for step in tried], target)]
-    return Result(final.ftrim, final.atrim, final.frequency, final.peak, tuple(steps))
+
+    # amplitude window
+    result = Result(final.ftrim, final.atrim, final.frequency, final.peak, chosen.peak, tuple(steps))
+    if not PEAK_LOW <= final.peak <= PEAK_HIGH:
+        raise TrimRangeError(f"{final.peak * 1e3:.4g} mV verified at FTRIM {final.ftrim}  ATRIM {final.atrim} "
+                             f"({chosen.peak * 1e3:.4g} mV at FTRIM {chosen.ftrim}  ATRIM {ATRIM_NOMINAL}) "
+                             f"lies outside {PEAK_LOW * 1e3:g} to {PEAK_HIGH * 1e3:g} mV", result)
+    return result
