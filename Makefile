@@ -8,7 +8,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists spice layout model extracted layout_png main pytest signoff test plots plots_transistor plots_model currents clean
+.PHONY: all netlists spice layout model extracted layout_png main pytest signoff test plots plots_transistor plots_model kick currents clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -118,6 +118,28 @@ plots_model: all
 	PYTHONPATH=python $(PYTHON) tools/plot_datasheet.py --model --sweep tt=$(word 1,$(SWEEPS)) \
 	    --sweep slow=$(word 2,$(SWEEPS)) --sweep fast=$(word 3,$(SWEEPS))
 
+# Start-up against the hold kick radius on the model, at each corner, with the
+# parameters of the model bench of the last whole sign-off run.
+kick: model
+	$(PYTHON) tools/kick_startup.py --runs build/signoff/titratedsine --whole --doc
+
 # Block currents at tt, for the datasheet. No row reads them, so the sign-off run leaves them out.
 currents: all
 	signoff sim signoff/titratedsine.toml block_current --corner tt --out build/currents
+
+# ==============================================================================
+# Runs outside the test command
+# ==============================================================================
+
+# Options go through RUN_OPTIONS, for example RUN_OPTIONS="--seeds 101-102 --jobs 2".
+RUN_OPTIONS ?=
+
+.PHONY: mismatch crossings
+
+# production trim on 30 mismatch samples at tt, 1.8 V, 27 C
+mismatch: all extracted
+	PYTHONPATH=python $(PYTHON) -m titratedsine.runs mismatch $(RUN_OPTIONS)
+
+# held procedure at ff and ss against the passives and supply
+crossings: all extracted
+	PYTHONPATH=python $(PYTHON) -m titratedsine.runs crossings $(RUN_OPTIONS)
