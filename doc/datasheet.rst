@@ -73,12 +73,16 @@ to 0.27 V. The production trim runs at 1.8 V and 27 C.
 3. Apply k with EN low, release, and measure again. If the frequency is more
    than half a step from 1 MHz, retry once at the neighbouring code toward the
    target and keep the closer of the two.
-4. Measure the peak at OUT at ATRIM 4 and the chosen FTRIM, and pick the ATRIM
-   code whose predicted peak lies closest to 250 mV, from Ic(k)/Ic(4) =
-   (23 + k)(26)/((30 - k)(27)).
+4. Measure the peak at OUT at ATRIM 4 and the chosen FTRIM, and pick the code
+   in 0 to 7 whose predicted peak lies closest to 250 mV, from Ic(k)/Ic(4) =
+   (18 + k)(21)/((25 - k)(22)). The codes span -31 to +33 % about code 4 in
+   steps of 9.5 to 9.9 %.
 5. Apply the ATRIM code with EN low, release, and verify the frequency once
    more, since the amplitude code moves the loop's excess phase. Retry once at
    the neighbouring FTRIM code if it is more than half a step off.
+6. Refuse the part if the peak verified at the final codes lies outside 206
+   to 290 mV. The window leaves room for the -2.8 and +3.4 % that the held
+   amplitude drifts over supply and temperature.
 
 The product code in python/titratedsine/trim.py runs this procedure on the
 simulated macro.

@@ -570,3 +570,90 @@ step is the bank's own budget at both ends. The transistor runs that the
 model is compared with were the trim's 16 us records, which at slow and
 FTRIM 63 held only eight periods. They are now 40 us long, and their frequency
 must move less than 0.1 % between the last two sets of eight periods.
+
+34. Clip current through minimum-area mirrors
+=============================================
+
+Over mismatch, the peak at ATRIM 4 spread far more than the plan's budget,
+because Ic reached each breakpoint through mirrors of 1 to 2 um2 units: the
+bias block's divider (pfet_01v8 W=0.5 L=2), each section's input diode and
+sinks (nfet_01v8 W=0.6 L=3), and in S3 a third mirror to its X source on
+pfet_01v8_lvt W=1.5 L=2.4 units, whose matching constant is twice the
+standard-Vt one. Every device of that path is now a long unit sized from the
+kit's matching constants and its gm/I, with units of one size kept in each
+ratio. The divider now runs at 4 Ic and hands each section 4 Ic, which each
+section's four-unit input diode copies to its X stage at 1:1 and to its Z at
+1:4. The divider's 18 fixed units each side widen the ATRIM span at the same
+time (section 35). The following table gives the sigma that each group adds to
+its clip level, by Pelgrom scaling of the kit's threshold mismatch.
+
++-----------------------------------------+----------------------------+-------+-----------------+
+| Group                                   | Units                      | gm/I  | Sigma added (%) |
++=========================================+============================+=======+=================+
+| IBIAS diode against the divider's       | nfet_01v8 W=2 L=4          | 8.5   | 0.67, both      |
+| stacks                                  |                            |       | breakpoints     |
++-----------------------------------------+----------------------------+-------+-----------------+
+| divider diode against each output       | pfet_01v8 W=1 L=8,         | 12    | 0.8 each,       |
+|                                         | 25 - k and 18 + k units    |       | 0.8 between     |
++-----------------------------------------+----------------------------+-------+-----------------+
+| S2 input diode against its X sinks      | nfet_01v8 W=2.5 L=20, 4:4  | 10.5  | 0.35            |
++-----------------------------------------+----------------------------+-------+-----------------+
+| S3 input diode against its mirror       | nfet_01v8 W=2.5 L=20, 4:4  | 10.5  | 0.35            |
++-----------------------------------------+----------------------------+-------+-----------------+
+| S3 PMOS reference against its X sources | pfet_01v8 W=8 L=8, 4:4     | 14    | 0.7             |
++-----------------------------------------+----------------------------+-------+-----------------+
+
+The sum is 1.1 % for E- and E+ and 1.2 % for their ratio, within the plan's
+1.5 %. Section 36 gives the figures over the fixed-seed samples. S3's PMOS
+reference was first W=4 L=16, which matched to 0.4 %, but at slow and
+ATRIM 7 its 1.33 V of gate drive left its gate node pr at 0.29 V, and MN's
+cascode MNC then sat at 15 mV of Vds against 71 mV of Vdsat. At W/L = 1 the
+same area needs less overdrive.
+
+The first sizing ran the divider at Ic with W=2 L=16 units and single-unit
+section inputs. It matched as well, but its 75 divider units put about 15 pF
+on the divider's gate node, which the 0.43 uA of the divider's stack had to
+slew by about a volt after a supply ramp. The bias block's own start-up
+bench, with the supply and IBIAS ramped over 1 us at slow, then took 20.7 us
+for Ic to settle within 1 %, against 1.35 us before the change, and the
+retrim bench's start-up after a code change at slow rose from 10.9 to
+20.1 us, over its 20 us limit. At 4 Ic and with 8 um2 units the same bench
+settles within 3 us, and retrim gives 11.0 us at slow again.
+
+The rest of the peak's spread is the sections' own current gains and
+offsets, which the Ic path does not touch. S2's gain is M7 against M5 on its
+compensated gain node and S3's is M8 against M6 on its mirror node, and 1 %
+needs about nine times their gate area on those fast nodes, which moves S3's
+mirror pole from about 30 MHz to near 4 MHz (design review, finding 53). The
+plan's fix, S3's Z copy taken from its gain node as in S2, gives the copy the
+wrong sign. S3's X driver is an NMOS sink reached through the mirror, so a
+PMOS copy from the gain node sources where the Z output must sink, and S3
+would become a CCII- section with positive conductance. The gains therefore
+stay at their unit sizes, and the peak's spread is met with them. The item
+stands in signoff/pending.
+
+The clamp of each clipping section takes its current from a long device
+beside the input diode, W=0.6 L=20, which now carries about a quarter of Ic
+instead of a seventh and moves the clamp's rest level by about 18 mV. A
+first cut kept a seventh with W=0.42 L=20, and at slow every operating point
+of the macro failed on that device's body node, so the measuring runs
+started from a transient and the trim read 164 mV at ATRIM 3, while the
+same length at W=0.42 had already stopped the zero-supply operating point
+once (section 29).
+
+35. Amplitude trim span
+=======================
+
+The peak at ATRIM 4 follows the sheet resistance, because E is a share of
+the fixed IBIAS times Rc. With the old divider law (23 + k)/(30 - k), whose
+span was -26 to +26 % about code 4, the fast corner trimmed at ATRIM 6 and
+the crossing of ss with res and cap low at 7, the last code, with no room
+left for mismatch. The divider now holds 18 fixed units each side, and the
+law (18 + k)/(25 - k) spans -31 to +33 % in steps of 9.5 to 9.9 %. The step
+is just inside the plan's 10 %, and a wider span would need a larger step.
+The trim takes the code in 0 to 7 whose predicted peak lies closest to
+250 mV, applies it, verifies the frequency again, and refuses a part only
+when the verified peak lies outside 206 to 290 mV. The old search extended
+its table one step beyond each end and raised an error where that missing
+code was nearest, which refused parts that an existing code would have put
+inside the limit.

@@ -342,3 +342,147 @@ the faults found.
      - The note corrected from the sign-off run.
      - No run needed.
 
+
+6. Review of the closed design
+==============================
+
+The closed design was read again as a design review: the netlists of the
+bias and clipping leaves, the production trim, the pending list and the
+figures of a clean-clone CI run. The held bench was also run at the sf and fs
+process corners, at 30 mismatch seeds that CI does not use and at six
+crossings of process against the passives, supply and temperature. A reviewer
+who had no part in the plan then worked the findings by hand and with short
+runs of single leaves and mirrors (findings 52 to 57). The following table
+gives the findings that this project answers and how each is covered.
+Findings 49 to 51, 54 and 59 concern the V1 servo and integrator 2's X stage,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 43
+     - Over 15 held-out seeds the peak at ATRIM 4 spanned 165 to 301 mV
+       (14 % sigma over mean), because Ic passed mirrors of 1 to 2 um2 units.
+     - Every device of the Ic path is a long unit sized from the kit's
+       matching constants, units of one size in each ratio (design failures,
+       section 34). E- spreads 0.64 %, E+ 0.96 % and their ratio 1.09 %.
+     - clip_level_samples (conductor, every sample) and peak_nominal_spread
+       (trim, sigma over mean) over the 10 samples at tt.
+   * - 44
+     - THD after trim lay above -40 dBc in 9 of CI's 10 samples, with H2
+       leading, while CI judged THD at the corners only.
+     - The clip path of finding 43. The V1 servo that centres the cycle is
+       not built yet, so the row is a stretch row until it is.
+     - thd_samples_stretch (trim, every sample), printed and gating nothing.
+   * - 45
+     - The trim extended its table one step beyond each end and refused a
+       part where that missing code was nearest, so parts 4 % from target
+       were refused.
+     - The code in 0 to 7 whose predicted peak lies closest to 250 mV,
+       applied and verified. A part is refused only when its verified peak
+       lies outside 206 to 290 mV (design failures, section 35).
+     - Unit cases in tests/test_trim.py (a low part accepted at code 7, a
+       part near the end, a high part, parts verified at 201 and 291 mV
+       refused); amplitude_samples over the 10 samples.
+   * - 46
+     - equilibrium_sigma stayed at 3.2 mV against 1 mV after three sizing
+       attempts, and the budget took the kick along V1 alone.
+     - The row is out of reach on its three records and stays printed with
+       its figure. The datasheet gives start-up against kick radius from
+       the model.
+     - equilibrium_sigma with out_of_reach; startup_samples in every
+       sample; ``make kick``.
+   * - 47
+     - The README gave no table of results.
+     - The README's second section is that table, each row with its limit,
+       the worst figure at each corner, its source and the run.
+     - Reading.
+   * - 48
+     - OUT's DC level against VMID was not stated.
+     - The trim and held benches print out_level_mv, and the datasheet gives
+       it at each corner and over the samples.
+     - out_level_mv of held at every corner and of trim over the samples.
+   * - 52
+     - The sigma over mean budget of the peak adds to about 6 %, not 5 %.
+     - The row is 7 %.
+     - peak_nominal_spread.
+   * - 53
+     - Matching S3's gain to 1 % with larger units moves its mirror pole
+       from about 30 MHz to near 4 MHz.
+     - Not built. The plan's fix, S3's Z copy from its gain node, has the
+       wrong sign in S3, and the gain mirrors stay at unit size, with the
+       sections' conductances spread 1.3 to 3.0 % (design failures, section
+       34).
+     - section_conductance and ccii_stability at every corner;
+       section_gain_match and architecture_s3_z_copy in signoff/pending.
+   * - 55
+     - A part verified at 202 mV reads 196 mV at 1.62 V and 0 C.
+     - The trim's window is 206 to 290 mV.
+     - Unit cases in tests/test_trim.py; amplitude_samples.
+   * - 56
+     - Finding 46 took 2.3 us for each factor e of kick radius and the two
+       states as uncorrelated.
+     - The datasheet's curve uses the model's own start-up law at each
+       corner and the correlated two-state spread.
+     - ``make kick`` (tools/kick_startup.py).
+   * - 57
+     - The plan had dropped the frequency check after the ATRIM code.
+     - trim.py keeps it.
+     - freq_trimmed; test_frequency_verified_again_after_amplitude.
+   * - 58
+     - E follows the sheet resistance, so the fast corner trimmed at ATRIM 6
+       and ss with res and cap low at 7, the last code.
+     - The divider law (18 + k)/(25 - k) spans -31 to +33 % in steps under
+       10 % (design failures, section 35).
+     - atrim_code of trim at every corner; ``make crossings`` (runs outside
+       CI).
+
+The changed clip path was then reviewed by one reviewer who had no part in
+it, with the specification, the plan and the change. The reviewer worked the
+path by hand against the kit's matching constants and ran the bias,
+conductor and retrim benches and operating-point decks of its own at tt,
+slow, fast and the crossings, on a copy of the project. The following table
+gives its faults and what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 60
+     - The clamp's long device at W=0.42 L=20 falls in a bin whose Pclm is
+       negative at ss, so every operating point at slow failed on it and the
+       retrim bench gave no figure.
+     - W=0.6 L=20 again, a quarter of Ic (design failures, section 34).
+     - Every row at slow; the retrim rows.
+   * - 61
+     - The divider's 75 units of W=2 L=16 put about 20 pF on its gate node,
+       which 0.43 uA slewed for about 17 us after a supply ramp, so
+       retrim_startup read 20.2 us at slow.
+     - The divider runs at 4 Ic with W=1 L=8 units and hands each section
+       4 Ic. Ic settles within 3 us of the ramp at slow.
+     - retrim_startup at every corner.
+   * - 62
+     - The conductor bench's comment said that every DC point restarts with
+       gmin stepping, while at tt none did in the reviewer's run.
+     - The comment says that many points do, as the sign-off run's logs
+       show at tt and slow.
+     - Reading.
+   * - 63
+     - S3's PMOS reference at W=4 L=16 left pr at 0.29 V at slow and ATRIM 7,
+       and MNC at 15 mV of Vds against 71 mV of Vdsat.
+     - The reference and its copies are W=8 L=8, at less overdrive for the
+       same area.
+     - clip_level_samples; the crossings.
+   * - 64
+     - The datasheet's trim procedure gave the old ATRIM law.
+     - The datasheet gives the law (18 + k)/(25 - k) and the refusal window.
+     - Reading.
