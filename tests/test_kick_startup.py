@@ -174,3 +174,10 @@ def test_kick_deck_holds_v1_below_the_equilibrium(tmp_path):
     text = kick_deck(values, ftrim, 20e-6, 80e-6, "/tmp/model.osdi", "kick.txt")
     assert ".ic v(v1)=0.89998 v(v2)=0.9" in text.splitlines()
     assert "alter @n1[ftrim] = 26" in text
+
+
+def test_spread_mean_on_the_held_point():
+    # With the mean on the held point, the disc is centred on the spread.
+    spread = Spread(2e-3, 2e-3, 0.0, mean1=-5e-3, mean2=0.0)
+    assert spread.parts_under(1e-3) == pytest.approx(1 - math.exp(-0.125), rel=1e-6)
+    assert spread.parts_under(1e-3) > Spread(2e-3, 2e-3, 0.0).parts_under(1e-3)

@@ -28,6 +28,7 @@ def test_statistic_of_the_samples():
     text = table(CASES / "results_rows.toml", read_values(CASES / "results_values.csv"), "a run")
     spread = next(line for line in text.splitlines() if line.startswith("| spread"))
     assert "10 samples, sigma/mean" in spread and "| 0.05 |" in spread
+    assert "int_pair extracted, other blocks schematic" in spread
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -221,11 +221,13 @@ def fraction_within(radius, centre, sigma1=SIGMA_V1, sigma2=SIGMA_V2, correlatio
 
 @dataclasses.dataclass(frozen=True)
 class Spread:
-    """Normal spread of the equilibrium in (V1, V2), centred on VM."""
+    """Normal spread of the equilibrium in (V1, V2) about its mean, VM by default."""
 
     sigma1: float = SIGMA_V1
     sigma2: float = SIGMA_V2
     correlation: float = CORRELATION
+    mean1: float = 0.0
+    mean2: float = 0.0
 
     def __post_init__(self):
         if not (self.sigma1 > 0 and self.sigma2 > 0 and math.isfinite(self.sigma1) and math.isfinite(self.sigma2)):
@@ -235,7 +237,8 @@ class Spread:
 
     def parts_under(self, radius):
         """Share of parts whose kick from the hold at (-HOLD, 0) is shorter than radius."""
-        return fraction_within(radius, (-HOLD, 0.0), self.sigma1, self.sigma2, self.correlation)
+        return fraction_within(radius, (-HOLD - self.mean1, -self.mean2), self.sigma1, self.sigma2,
+                               self.correlation)
 
 
 # ==============================================================================
@@ -262,7 +265,8 @@ def write_laws(path, laws, codes, spread):
 def summary(radii, startups, laws, codes, peaks, sources, spread):
     lines = [KICK, "", f"Figures from the {MODEL} with the model bench's parameters:"]
     lines += [f"  {corner:<5} FTRIM {codes[corner]:2d}  {sources[corner]}" for corner in laws]
-    lines += ["", f"Equilibrium spread, centred on VM and taken at every corner: sigma {spread.sigma1 * 1e3:.2f} mV "
+    lines += ["", f"Equilibrium spread, taken at every corner: mean {spread.mean1 * 1e3:.2f} mV on V1 and "
+              f"{spread.mean2 * 1e3:.2f} mV on V2 from VM, sigma {spread.sigma1 * 1e3:.2f} mV "
               f"on V1, {spread.sigma2 * 1e3:.2f} mV on V2, correlation {spread.correlation:.2f}. The share of parts "
               "is its density integrated over the disc of each radius about the held point.", ""]
 
@@ -327,6 +331,8 @@ def main(argv=None):
     parser.add_argument("--sigma-v2", type=float, default=SIGMA_V2 * 1e3, metavar="MV",
                         help="sigma of V2's equilibrium")
     parser.add_argument("--correlation", type=float, default=CORRELATION, help="of the two equilibria")
+    parser.add_argument("--mean-v1", type=float, default=0.0, metavar="MV", help="mean of V1's equilibrium from VM")
+    parser.add_argument("--mean-v2", type=float, default=0.0, metavar="MV", help="mean of V2's equilibrium from VM")
     parser.add_argument("--doc", action="store_true", help="also write doc/kick_startup.png")
     arguments = parser.parse_args(argv)
     radii = sorted({value * 1e-6 for value in (arguments.radius or RADII_UV)}, reverse=True)
@@ -339,7 +345,8 @@ def main(argv=None):
             raise KickError("--jobs must be at least 1")
         if any(not (math.isfinite(radius) and radius > 0) for radius in radii):
             raise KickError("every --radius must be a positive number of uV")
-        spread = Spread(arguments.sigma_v1 * 1e-3, arguments.sigma_v2 * 1e-3, arguments.correlation)
+        spread = Spread(arguments.sigma_v1 * 1e-3, arguments.sigma_v2 * 1e-3, arguments.correlation,
+                        arguments.mean_v1 * 1e-3, arguments.mean_v2 * 1e-3)
 
         # Every journal is read before the first run, so a missing corner stops it at once.
         sources = {corner: journal_path(arguments.runs, corner, arguments.whole) for corner in CORNERS}

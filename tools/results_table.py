@@ -43,7 +43,7 @@ def read_values(path):
                 value = float(line["value"])
             except ValueError:
                 raise TableError(f"{path}: {line['row']} at {line['where']} has no number") from None
-            corner = line["where"].split()[0]
+            corner = line["where"].split()[0].rstrip(",")
             values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["where"], line["netlist"]))
     return values
 
@@ -75,12 +75,21 @@ def figure_text(entries, row):
     return f"{worst:.4g}"
 
 
-def source(entries, row):
-    bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return "model against extracted"
+def drawn_cells(configuration):
+    data = tomllib.loads(Path(configuration).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def source(entries, row, drawn):
+    """The run calls a netlist schematic while any cell is, so the drawn cells are named here."""
     netlists = {netlist for _, _, netlist in entries}
-    return ", ".join(sorted(netlists))
+    if netlists == {"schematic"} and drawn:
+        text = f"{', '.join(drawn)} extracted, other blocks schematic"
+    else:
+        text = ", ".join(sorted(netlists))
+    if row["figure"].split(".")[0] in MODEL_BENCHES:
+        return f"model against transistors ({text})"
+    return text
 
 
 HEADINGS = ("Row", "Limit", "tt", "slow", "fast", "Source", "Bench")
@@ -100,6 +109,7 @@ def restructured(rows):
 
 
 def table(configuration, values, run, form="markdown"):
+    drawn = drawn_cells(configuration)
     rows = []
     for row in rows_of(configuration):
         found = values.get(row["name"])
@@ -121,7 +131,7 @@ def table(configuration, values, run, form="markdown"):
                 text += ", missed"
             cells.append(text)
         everything = [entry for entries in found.values() for entry in entries]
-        rows.append((name, limit_text(row), *cells, source(everything, row), row["figure"].split(".")[0]))
+        rows.append((name, limit_text(row), *cells, source(everything, row, drawn), row["figure"].split(".")[0]))
     lines = markdown(rows) if form == "markdown" else restructured(rows)
     return "\n".join(lines) + f"\n\nRun: {run}\n"
 

@@ -12,3 +12,7 @@ max       = 0.07
 samples   = 10
 statistic = "sigma/mean"
 corners   = ["tt"]
+
+[[cell]]
+name   = "int_pair"
+layout = "build/layout/int_pair.gds"
