@@ -87,97 +87,400 @@ to 0.27 V. The production trim runs at 1.8 V and 27 C.
 The product code in python/titratedsine/trim.py runs this procedure on the
 simulated macro.
 
+3.3 Output level
+----------------
+
+OUT swings about a DC level a few mV above VMID, set by V2's own equilibrium
+times the buffer's gain of 2.5 and by the buffer's offset. The electrode
+current driver takes OUT at DC, so the table below gives OUT's mean level
+less VMID at the trimmed codes, from the held bench at each corner's own
+supply and temperature and over its four supply and temperature points, and
+from the trim bench over the ten fixed-seed mismatch samples at tt. The
+figures come from the sign-off run of section 4 (int_pair extracted, the
+other blocks schematic).
+
++-----------------------------------------------+-------------+-------------+-------------+
+| OUT less VMID (mV)                            | tt          | slow        | fast        |
++===============================================+=============+=============+=============+
+| at the corner's supply and temperature        | 6.0         | 6.0         | 5.9         |
++-----------------------------------------------+-------------+-------------+-------------+
+| over 1.62 and 1.98 V, 0 and 70 C              | 5.0 to 6.7  | 5.3 to 6.9  | 4.3 to 6.1  |
++-----------------------------------------------+-------------+-------------+-------------+
+| over the 10 mismatch samples, 1.8 V, 27 C     | -33.3 to    |             |             |
+|                                               | 12.6, sigma |             |             |
+|                                               | 14.0        |             |             |
++-----------------------------------------------+-------------+-------------+-------------+
+
+The spread over the samples is V2's equilibrium spread (4.5 mV sigma in the
+same run's startup_mismatch bench) times the buffer's gain, with the
+buffer's own offset.
+
+3.4 Start-up against kick radius
+--------------------------------
+
+While EN is low, V1 is held 5 mV below VM and V2 on VM. The offsets of each
+part move the loop's own equilibrium away from VM in both states, and the
+kick at release is the distance in (V1, V2) of the held point from that
+equilibrium. A shorter kick takes longer to grow, by ln(5 mV/r)/sigma for a
+kick of radius r at the growth rate sigma. The table gives the start-up from
+the release of EN to 90 % of the final OUT peak for a kick along V1, from the
+Verilog-A model with the parameters of the model bench at each corner and its
+trimmed FTRIM code (26, 5 and 58). It was made by ``make kick``
+(tools/kick_startup.py) on the model benches of the sign-off run of section
+4. The model starts up faster than the transistors, 7.4 us at tt from 5 mV
+against 8.1 us from the hold in the held bench.
+
++-------------+---------+---------+---------+---------------------+
+| Kick radius | tt (us) | slow    | fast    | Parts under the     |
+|             |         | (us)    | (us)    | radius              |
++=============+=========+=========+=========+=====================+
+| 5 mV        | 7.35    | 7.14    | 7.82    | 0.53                |
++-------------+---------+---------+---------+---------------------+
+| 2 mV        | 9.09    | 8.85    | 9.67    | 0.12                |
++-------------+---------+---------+---------+---------------------+
+| 1 mV        | 10.40   | 10.12   | 11.06   | 0.030               |
++-------------+---------+---------+---------+---------------------+
+| 500 uV      | 11.72   | 11.41   | 12.45   | 7.6e-3              |
++-------------+---------+---------+---------+---------------------+
+| 200 uV      | 13.46   | 13.09   | 14.28   | 1.2e-3              |
++-------------+---------+---------+---------+---------------------+
+| 100 uV      | 14.77   | 14.38   | 15.69   | 3.1e-4              |
++-------------+---------+---------+---------+---------------------+
+| 50 uV       | 16.09   | 15.65   | 17.08   | 7.6e-5              |
++-------------+---------+---------+---------+---------------------+
+| 20 uV       | 17.82   | 17.35   | 18.92   | 1.2e-5              |
++-------------+---------+---------+---------+---------------------+
+| 10 uV       | 19.15   | 18.62   | 20.30   | 3.1e-6              |
++-------------+---------+---------+---------+---------------------+
+
+The last column is the share of parts whose kick is shorter than the radius,
+the density of the equilibrium spread integrated over the disc about the held
+point. The spread is that of the same run's startup_mismatch bench over the
+ten samples at tt: V1's equilibrium -4.0 mV from VM with 3.2 mV sigma, V2's
++1.7 mV with 4.5 mV sigma, and a correlation of -0.25, taken at every corner.
+Those samples gave kicks of 2.3 to 10.4 mV and start-up of 7.0 to 9.7 us on
+the transistors. On the model, the start-up reaches 20 us at a radius of
+6.4, 4.7 and 11.6 uV (tt, slow and fast), under which 1.2e-6, 6.9e-7 and
+4.1e-6 of parts fall. Ten samples fix the spread's mean and correlation only
+roughly, so these shares are estimates.
+
+.. image:: kick_startup.png
+
 4. Characteristics
 ==================
 
 The table below gives every row of the specification and of the project,
-from the ``signoff run signoff/titratedsine.toml`` of one clean-clone .ci/run
-of this design (runs outside CI, section 3). int_pair is simulated from its
-extracted layout (Magic, capacitance), and the other blocks from their
-schematics with estimated wire loads. The model rows compare the Verilog-A
-model with those transistors. The codes are trimmed at 1.8 V and 27 C and
-held. The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors
-high, 1.62 V, 0 C) and fast (ff, resistors and capacitors low, 1.98 V, 70 C).
+from the ``signoff run signoff/titratedsine.toml`` of the clean-clone .ci/run
+recorded in runs outside CI, section 3, and typed out by ``python3
+tools/results_table.py --format rst``. int_pair is simulated from its extracted layout (Magic,
+capacitance), and the other blocks from their schematics with estimated wire
+loads. The model rows compare the Verilog-A model with those transistors. The
+codes are trimmed at 1.8 V and 27 C and held. The corners are tt (1.8 V,
+27 C), slow (ss, resistors and capacitors high, 1.62 V, 0 C) and fast (ff,
+resistors and capacitors low, 1.98 V, 70 C). A row judged at several supply
+and temperature points gives its worst point, and a row over the ten
+fixed-seed mismatch samples at tt gives their range or the statistic named.
 
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| Row                                       | Limit           | tt               | slow             | fast             | Bench            |
-+===========================================+=================+==================+==================+==================+==================+
-| freq_trimmed (MHz)                        | 0.99 to 1.01    | 0.9989           | 1.0050           | 0.9975           | trim             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| freq_trimmed_mismatch, 10 samples (MHz)   | 0.99 to 1.01    | 0.9962 to 1.0039 |                  |                  | trim             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| freq_drift, worst point (%)               | -6 to 6         | -2.69            | -2.73            | -2.76            | held             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| amplitude (mV)                            | 200 to 300      | 243.1            | 246.6            | 251.1            | held             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| thd (dBc)                                 | at most -30     | -40.56           | -40.53           | -40.48           | held             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| thd_stretch (dBc), stretch                | at most -40     | -40.56           | -40.53           | -40.48           | held             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| startup (us)                              | at most 20      | 8.07             | 7.76             | 8.75             | held             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| supply_current (uA)                       | at most 650     | 532.9            |                  |                  | supply           |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| oscillation_typical (%)                   | at most 0.1     | below 0.001      |                  |                  | osc              |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| limit_cycle (%)                           | at most 1       | 0.046            | 0.0064           | 0.45             | osc              |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| hold_offset (mV)                          | -6 to -4        | -4.92            | -5.11            | -4.92            | hold             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| buffer_stability (deg)                    | at least 45     | 70.7             | 79.3             | 64.7             | buffer_loop      |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| ccii_stability (deg)                      | at least 45     | 51.9             | 52.9             | 50.7             | ccii_loop        |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| model_agreement (%)                       | -2 to 2         | 0.55             | 0.74             | 0.53             | model            |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| trim_monotonic                            | 1               | 1                | 1                | 1                | model            |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| trim_step_stretch (%), stretch            | at most 1.5     | 1.39             | 1.44             | 1.33             | model            |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| sigma_omega (project)                     | 0.07 to 0.11    | 0.084            | 0.085            | 0.079            | osc              |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| a_over_e (project)                        | 2.21 to 2.81    | 2.56             | 2.53             | 2.62             | osc              |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| s3_breakpoint (project)                   | 0.9 to 1.1      | 0.988            | 0.985            | 0.996            | osc              |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| section_conductance (project)             | at least 0.97   | 0.990            | 0.993            | 0.985            | conductor        |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| outer_slope_match (project)               | 0.98 to 1.02    | 0.947, missed    | 0.967, missed    | 0.902, missed    | conductor        |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| clip_level_match (project)                | 0.98 to 1.02    | 1.002            | 1.000            | 1.010            | conductor        |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| midrail_impedance (project, Ohm)          | at most 50      | 771, missed      | 811, missed      | 776, missed      | conductor        |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| s2_offset (project, mV)                   | -0.5 to 0.5     | 0.03             | -0.04            | 0.15             | ccii_loop        |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| s3_offset (project, mV)                   | -0.5 to 0.5     | -0.02            | 0.04             | -0.06            | ccii_loop        |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| atrim_table (project, %)                  | at most 1       | 0.14             | 0.15             | 0.51             | bias             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| reference_start (project)                 | 0.99 to 1.01    | 1.000            | 1.000            | 1.000            | bias             |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| release_injection_v1 (project, mV)        | -0.5 to 0.5     | -0.21            | -0.15            | -0.28            | retrim           |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| release_injection_v2 (project, mV)        | -0.5 to 0.5     | -0.33            | -0.24            | -0.49            | retrim           |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| retrim_held_v1, v2 (project, mV)          | -0.1 to 0.1     | 0.0001, 0.0004   | 0.0003, 0.0005   | 0.0005, 0.0021   | retrim           |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| retrim_startup (project, us)              | at most 20      | 8.57             | 10.94            | 7.19             | retrim           |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| retrim_clean_start (project)              | 0               | 0                | 0                | 0                | retrim           |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| equilibrium_sigma (project, mV), 10       | at most 1       | 3.2, missed      |                  |                  | startup_mismatch |
-| samples                                   |                 |                  |                  |                  |                  |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| startup_samples (project, us), 10 samples | at most 20      | 6.52 to 11.27    |                  |                  | startup_mismatch |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
-| poly_noise (project)                      | 0.9 to 1.1      | 1.000            | 1.000            | 1.000            | noise            |
-+-------------------------------------------+-----------------+------------------+------------------+------------------+------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 10
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Bench
+   * - freq_trimmed (MHz)
+     - 0.99 to 1.01
+     - 0.9996
+     - 1.005
+     - 0.9986
+     - int_pair extracted, other blocks schematic
+     - trim
+   * - freq_trimmed_mismatch (MHz), 10 samples
+     - 0.99 to 1.01
+     - 0.9963 to 1.005
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - trim
+   * - freq_drift (%)
+     - -6 to 6
+     - -2.704
+     - -2.725
+     - -2.795
+     - int_pair extracted, other blocks schematic
+     - held
+   * - amplitude (mV)
+     - 200 to 300
+     - 246.7
+     - 247.6
+     - 262.3
+     - int_pair extracted, other blocks schematic
+     - held
+   * - thd (dBc)
+     - at most -30
+     - -40.59
+     - -40.52
+     - -40.35
+     - int_pair extracted, other blocks schematic
+     - held
+   * - thd_stretch (dBc), stretch
+     - at most -40
+     - -40.59
+     - -40.52
+     - -40.35
+     - int_pair extracted, other blocks schematic
+     - held
+   * - startup (us)
+     - at most 20
+     - 8.108
+     - 7.764
+     - 8.784
+     - int_pair extracted, other blocks schematic
+     - held
+   * - supply_current (uA)
+     - at most 650
+     - 538.4
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - supply
+   * - oscillation_typical (%)
+     - at most 0.1
+     - 0.0009423
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - osc
+   * - limit_cycle (%)
+     - at most 1
+     - 0.04889
+     - 0.007409
+     - 0.4575
+     - int_pair extracted, other blocks schematic
+     - osc
+   * - hold_offset (mV)
+     - -6 to -4
+     - -4.921
+     - -5.11
+     - -4.917
+     - int_pair extracted, other blocks schematic
+     - hold
+   * - buffer_stability (deg)
+     - at least 45
+     - 70.66
+     - 79.26
+     - 64.75
+     - int_pair extracted, other blocks schematic
+     - buffer_loop
+   * - ccii_stability (deg)
+     - at least 45
+     - 51.87
+     - 52.88
+     - 50.63
+     - int_pair extracted, other blocks schematic
+     - ccii_loop
+   * - model_agreement (%)
+     - -2 to 2
+     - 0.5079
+     - 0.7442
+     - 1.022
+     - model against transistors (int_pair extracted, other blocks schematic)
+     - model
+   * - trim_monotonic
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - model against transistors (int_pair extracted, other blocks schematic)
+     - model
+   * - trim_step_stretch (%), stretch
+     - at most 1.5
+     - 1.387
+     - 1.437
+     - 1.326
+     - model against transistors (int_pair extracted, other blocks schematic)
+     - model
+   * - sigma_omega
+     - 0.07 to 0.11
+     - 0.08376
+     - 0.08524
+     - 0.07918
+     - int_pair extracted, other blocks schematic
+     - osc
+   * - a_over_e
+     - 2.21 to 2.81
+     - 2.567
+     - 2.53
+     - 2.618
+     - int_pair extracted, other blocks schematic
+     - osc
+   * - s3_breakpoint
+     - 0.9 to 1.1
+     - 0.9862
+     - 0.9839
+     - 0.9857
+     - int_pair extracted, other blocks schematic
+     - osc
+   * - section_conductance
+     - at least 0.97
+     - 0.9908
+     - 0.993
+     - 0.9866
+     - int_pair extracted, other blocks schematic
+     - conductor
+   * - outer_slope_match
+     - 0.98 to 1.02
+     - 0.9467, missed
+     - 0.9668, missed
+     - 0.9011, missed
+     - int_pair extracted, other blocks schematic
+     - conductor
+   * - midrail_impedance (Ohm)
+     - at most 50
+     - 771.2, missed
+     - 811.3, missed
+     - 775.8, missed
+     - int_pair extracted, other blocks schematic
+     - conductor
+   * - clip_level_samples, 10 samples
+     - 0.97 to 1.03
+     - 0.9785 to 1.013
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - conductor
+   * - clip_level_match
+     - 0.98 to 1.02
+     - 0.9994
+     - 0.9987
+     - 0.9999
+     - int_pair extracted, other blocks schematic
+     - conductor
+   * - s2_offset (mV)
+     - -0.5 to 0.5
+     - 0.006929
+     - -0.07619
+     - 0.1354
+     - int_pair extracted, other blocks schematic
+     - ccii_loop
+   * - s3_offset (mV)
+     - -0.5 to 0.5
+     - 0.0018
+     - 0.07358
+     - -0.06148
+     - int_pair extracted, other blocks schematic
+     - ccii_loop
+   * - atrim_table (%)
+     - 0 to 1
+     - 0.05738
+     - 0.08742
+     - 0.1653
+     - int_pair extracted, other blocks schematic
+     - bias
+   * - reference_start
+     - 0.99 to 1.01
+     - 1
+     - 1
+     - 1
+     - int_pair extracted, other blocks schematic
+     - bias
+   * - release_injection_v1 (mV)
+     - -0.5 to 0.5
+     - -0.2153
+     - -0.1528
+     - -0.2788
+     - int_pair extracted, other blocks schematic
+     - retrim
+   * - release_injection_v2 (mV)
+     - -0.5 to 0.5
+     - -0.3301
+     - -0.2417
+     - -0.4856
+     - int_pair extracted, other blocks schematic
+     - retrim
+   * - retrim_held_v1 (mV)
+     - -0.1 to 0.1
+     - 0.0001
+     - 0.0002
+     - 0.0005
+     - int_pair extracted, other blocks schematic
+     - retrim
+   * - retrim_held_v2 (mV)
+     - -0.1 to 0.1
+     - 0.0003
+     - 0.0001
+     - 0.002
+     - int_pair extracted, other blocks schematic
+     - retrim
+   * - retrim_startup (us)
+     - at most 20
+     - 8.597
+     - 10.97
+     - 7.204
+     - int_pair extracted, other blocks schematic
+     - retrim
+   * - retrim_clean_start
+     - 0 to 0
+     - 0
+     - 0
+     - 0
+     - int_pair extracted, other blocks schematic
+     - retrim
+   * - equilibrium_sigma (mV), out of reach, 10 samples, sigma
+     - at most 1
+     - 3.219, missed
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - startup_mismatch
+   * - peak_nominal_spread, 10 samples, sigma/mean
+     - at most 0.07
+     - 0.05621
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - trim
+   * - amplitude_samples (mV), 10 samples
+     - 206 to 290
+     - 240.9 to 262.5
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - trim
+   * - thd_samples_stretch (dBc), stretch, 10 samples
+     - at most -40
+     - -41.33 to -36.57, missed
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - trim
+   * - startup_samples (us), 10 samples
+     - at most 20
+     - 7.046 to 9.744
+     - 
+     - 
+     - int_pair extracted, other blocks schematic
+     - startup_mismatch
+   * - poly_noise
+     - 0.9 to 1.1
+     - 1
+     - 1
+     - 1
+     - int_pair extracted, other blocks schematic
+     - noise
 
 Rows marked "missed" stand in signoff/pending with their reasons and the
-attempts made. The frequency at FTRIM 32 before trim is 0.942, 0.749 and
-1.206 MHz (model bench, at the corner's supply and temperature, ATRIM at its
-trimmed code).
+attempts made, and equilibrium_sigma is out of reach on the three attempts
+recorded in signoff/records. The frequency at FTRIM 32 before trim is 0.942,
+0.749 and 1.207 MHz (model bench, at the corner's supply and temperature,
+ATRIM at its trimmed code). Over the ten samples the peak at ATRIM 4 and the
+trimmed FTRIM lies between 233.7 and 269.2 mV, the trim takes ATRIM 3 to 5,
+and THD after trim lies between -41.3 and -36.6 dBc with H2 leading (-47.1 to
+-37.7 dBc), which the V1 servo is planned to remove.
 
 5. Behavioural model
 ====================
@@ -211,43 +514,43 @@ supply and temperature, at the trimmed ATRIM code.
 +===========================================+=============+=============+=============+
 | trimmed codes FTRIM, ATRIM                | 26, 4       | 5, 3        | 58, 6       |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at FTRIM 0 (MHz)              | 1.3607      | 1.0927      | 1.7068      |
+| transistors at FTRIM 0 (MHz)              | 1.3619      | 1.0927      | 1.7002      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at FTRIM 0 (MHz)                    | 1.3664      | 1.1008      | 1.7159      |
+| model at FTRIM 0 (MHz)                    | 1.3668      | 1.1009      | 1.7176      |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at FTRIM 32 (MHz)             | 0.9416      | 0.7494      | 1.2058      |
+| transistors at FTRIM 32 (MHz)             | 0.9422      | 0.7494      | 1.2067      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at FTRIM 32 (MHz)                   | 0.9468      | 0.7543      | 1.2056      |
+| model at FTRIM 32 (MHz)                   | 0.9470      | 0.7543      | 1.2066      |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at FTRIM 63 (MHz)             | 0.7272      | 0.5757      | 0.9367      |
+| transistors at FTRIM 63 (MHz)             | 0.7276      | 0.5757      | 0.9374      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at FTRIM 63 (MHz)                   | 0.7300      | 0.5781      | 0.9366      |
+| model at FTRIM 63 (MHz)                   | 0.7301      | 0.5781      | 0.9373      |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at the trimmed codes (MHz)    | 0.9989      | 1.0197      | 0.9716      |
+| transistors at the trimmed codes (MHz)    | 0.9996      | 1.0197      | 0.9723      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at the trimmed codes (MHz)          | 1.0044      | 1.0272      | 0.9714      |
+| model at the trimmed codes (MHz)          | 1.0046      | 1.0273      | 0.9721      |
 +-------------------------------------------+-------------+-------------+-------------+
-| freq_error_pct, the largest of the four   | +0.55       | +0.74       | +0.53       |
+| freq_error_pct, the largest of the four   | +0.51       | +0.74       | +1.02       |
 +-------------------------------------------+-------------+-------------+-------------+
 | monotonic                                 | 1           | 1           | 1           |
 +-------------------------------------------+-------------+-------------+-------------+
 | max_trim_step_pct (FTRIM 0 to 1)          | 1.39        | 1.44        | 1.33        |
 +-------------------------------------------+-------------+-------------+-------------+
-| model OUT peak at the trimmed codes (mV)  | 228.0       | 233.1       | 229.9       |
+| model OUT peak at the trimmed codes (mV)  | 231.4       | 234.3       | 240.9       |
 +-------------------------------------------+-------------+-------------+-------------+
 | model THD over 200 periods (dBc)          | -45.1       | -45.0       | -45.1       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H2 (dBc)                            | -62.8       | -67.5       | -56.9       |
+| model H2 (dBc)                            | -63.1       | -67.6       | -57.3       |
 +-------------------------------------------+-------------+-------------+-------------+
 | model H3 (dBc)                            | -45.2       | -45.0       | -45.4       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H5 (dBc)                            | -66.0       | -65.8       | -66.6       |
+| model H5 (dBc)                            | -66.0       | -65.8       | -66.4       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H7 (dBc)                            | -94.8       | -95.3       | -97.2       |
+| model H7 (dBc)                            | -94.4       | -95.0       | -95.9       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H9 (dBc)                            | -91.8       | -91.2       | -92.1       |
+| model H9 (dBc)                            | -91.9       | -91.3       | -92.2       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H4, H6, H8 (dBc)                    | below -100  | below -105  | below -95   |
+| model H4, H6, H8 (dBc)                    | below -100  | below -104  | below -95   |
 +-------------------------------------------+-------------+-------------+-------------+
 
 The model carries the frequency and the conductor's odd harmonics. Its THD
@@ -293,7 +596,7 @@ The following table gives the figures at each corner.
 +===========================================+========+========+========+
 | Output noise at 1 MHz (nV/rtHz)           | 110.9  | 108.2  | 116.5  |
 +-------------------------------------------+--------+--------+--------+
-| Output noise, 10 kHz to 10 MHz (uV rms)   | 358.9  | 334.5  | 392.5  |
+| Output noise, 10 kHz to 10 MHz (uV rms)   | 358.7  | 334.3  | 392.3  |
 +-------------------------------------------+--------+--------+--------+
 | Integrator 1 Z noise at 1 MHz (pA/rtHz)   | 2.76   | 2.67   | 2.92   |
 +-------------------------------------------+--------+--------+--------+
@@ -325,7 +628,7 @@ equals the supply bench's figure.
 +----------------------------------------+-----------+
 | Block                                  | uA        |
 +========================================+===========+
-| bias (mirrors, constant-gm reference,  | 101.3     |
+| bias (mirrors, constant-gm reference,  | 105.2     |
 | Ic divider)                            |           |
 +----------------------------------------+-----------+
 | core midrail follower                  | 40.9      |
@@ -334,11 +637,11 @@ equals the supply bench's figure.
 +----------------------------------------+-----------+
 | int_pair (both integrators, hold)      | 53.2      |
 +----------------------------------------+-----------+
-| conductor (S1, S2, S3)                 | 28.1      |
+| conductor (S1, S2, S3)                 | 29.6      |
 +----------------------------------------+-----------+
 | output buffer                          | 299.7     |
 +----------------------------------------+-----------+
-| total                                  | 532.9     |
+| total                                  | 538.4     |
 +----------------------------------------+-----------+
 
 8. Area
@@ -358,20 +661,20 @@ following table, with top-level wiring not counted.
 +----------------------------------------+---------+-----------+
 | buffer midrail follower                | 15      | 2,301     |
 +----------------------------------------+---------+-----------+
-| bias                                   | 77      | 2,288     |
+| bias                                   | 77      | 2,606     |
 +----------------------------------------+---------+-----------+
 | conductor S1 (ccii)                    | 19      | 2,539     |
 +----------------------------------------+---------+-----------+
-| conductor S2 (clip_sink)               | 23      | 1,029     |
+| conductor S2 (clip_sink)               | 23      | 1,471     |
 +----------------------------------------+---------+-----------+
-| conductor S3 (clip_source)             | 30      | 1,261     |
+| conductor S3 (clip_source)             | 30      | 2,089     |
 +----------------------------------------+---------+-----------+
 | output buffer                          | 17      | 9,503     |
 +----------------------------------------+---------+-----------+
-| total of the blocks not drawn          |         | 20,171    |
+| total of the blocks not drawn          |         | 21,759    |
 +----------------------------------------+---------+-----------+
 
-With int_pair, the macro comes to about 118,000 um2 before top-level wiring,
+With int_pair, the macro comes to about 120,000 um2 before top-level wiring,
 of which the two capacitor banks and their ring of dummies take most.
 
 9. Plots
@@ -381,7 +684,9 @@ The plots come from ``make plots`` (tools/plot_datasheet.py) and ``make
 layout_png`` (tools/plot_layout.py). Start-up, spectrum and phase portrait are
 two transistor runs at tt with the extracted int_pair at FTRIM 26 and ATRIM 4.
 The spectrum is taken over the last 16 whole periods of a 60 us run. The trim
-plot is the model's sweep at each corner from the model bench.
+plot is the model's sweep at each corner from the model benches of the
+sign-off run of section 4. The kick plot of section 3.4 comes from ``make
+kick``.
 
 .. image:: startup_tt.png
 

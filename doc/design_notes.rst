@@ -604,7 +604,8 @@ its clip level, by Pelgrom scaling of the kit's threshold mismatch.
 +-----------------------------------------+----------------------------+-------+-----------------+
 
 The sum is 1.1 % for E- and E+ and 1.2 % for their ratio, within the plan's
-1.5 %. Section 36 gives the figures over the fixed-seed samples. S3's PMOS
+1.5 %. Runs outside CI, section 8, gives the figures over the fixed-seed
+samples. S3's PMOS
 reference was first W=4 L=16, which matched to 0.4 %, but at slow and
 ATRIM 7 its 1.33 V of gate drive left its gate node pr at 0.29 V, and MN's
 cascode MNC then sat at 15 mV of Vds against 71 mV of Vdsat. At W/L = 1 the

@@ -370,7 +370,8 @@ which are not built yet.
        (14 % sigma over mean), because Ic passed mirrors of 1 to 2 um2 units.
      - Every device of the Ic path is a long unit sized from the kit's
        matching constants, units of one size in each ratio (design failures,
-       section 34). E- spreads 0.64 %, E+ 0.96 % and their ratio 1.09 %.
+       section 34). Over CI's samples E- spreads 0.87 %, E+ 1.11 % and their
+       ratio 1.10 %.
      - clip_level_samples (conductor, every sample) and peak_nominal_spread
        (trim, sigma over mean) over the 10 samples at tt.
    * - 44

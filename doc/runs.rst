@@ -190,3 +190,104 @@ In state 2 the slow sweep first stopped at code 61, whose 40 us record had
 not settled (design review, finding 37). At fast, state 3 moves the largest
 error from FTRIM 32 to FTRIM 0, where the transistors' 16 us record had read
 0.12 % high.
+
+8. Clip path over the fixed-seed samples
+========================================
+
+The clip current path of design failures, section 34, was judged over CI's
+ten fixed-seed samples at tt by the sign-off run of section 3, with int_pair
+extracted and the other blocks schematic. The table below gives the spread of
+the conductor bench's figures and the trim bench's peak over those samples.
+
++-----------------------------------------------+----------------+-----------+------------------+
+| Figure                                        | Mean           | Sigma (%) | Range            |
++===============================================+================+===========+==================+
+| E- across Rc2 (mV)                            | 37.98          | 0.87      | 37.61 to 38.80   |
++-----------------------------------------------+----------------+-----------+------------------+
+| E+ across Rc3 (mV)                            | 37.80          | 1.11      | 36.86 to 38.38   |
++-----------------------------------------------+----------------+-----------+------------------+
+| clip_level_ratio, E+ over E-                  | 0.995          | 1.10      | 0.979 to 1.013   |
++-----------------------------------------------+----------------+-----------+------------------+
+| S1 conductance (G0)                           | -0.370         | 1.32      | -0.378 to -0.364 |
++-----------------------------------------------+----------------+-----------+------------------+
+| S2 conductance (G0)                           | -0.371         | 2.98      | -0.389 to -0.353 |
++-----------------------------------------------+----------------+-----------+------------------+
+| S3 conductance (G0)                           | -0.372         | 3.02      | -0.393 to -0.350 |
++-----------------------------------------------+----------------+-----------+------------------+
+| peak at ATRIM 4 and the trimmed FTRIM (mV)    | 252.2          | 5.6       | 233.7 to 269.2   |
++-----------------------------------------------+----------------+-----------+------------------+
+| verified peak after trim (mV)                 | 250.0          | 2.8       | 240.9 to 262.5   |
++-----------------------------------------------+----------------+-----------+------------------+
+
+The sections' own gains set most of the peak's spread (design failures,
+section 34). On the same seeds before the change, with the old mirrors, the
+trim bench gave a peak spread of 6.6 % over mean (``signoff sim
+signoff/titratedsine.toml trim --corner tt --samples 10``). The draws differ
+between the two netlists, since a change of devices moves the order of the
+draws.
+
+9. Mismatch run on seeds that CI does not use
+=============================================
+
+``make mismatch`` ran the production trim at tt, 1.8 V and 27 C on 30
+mismatch samples with seeds 101 to 130, four at a time, with int_pair
+extracted and the other blocks schematic, in 298 s of wall time. Every part
+trimmed, none was refused, and every verified peak lay inside 206 to 290 mV.
+The table below gives the spread of the figures over the 30 parts.
+
++-----------------------------------------------+------------------+--------+-------+
+| Figure                                        | Range            | Mean   | Sigma |
++===============================================+==================+========+=======+
+| frequency after trim (MHz)                    | 0.9954 to 1.0048 | 1.0000 | 0.003 |
++-----------------------------------------------+------------------+--------+-------+
+| peak at ATRIM 4 and the trimmed FTRIM (mV)    | 186.2 to 284.5   | 242.9  | 25.2  |
++-----------------------------------------------+------------------+--------+-------+
+| verified peak after trim (mV)                 | 234.3 to 273.3   | 252.9  | 9.3   |
++-----------------------------------------------+------------------+--------+-------+
+| THD after trim (dBc)                          | -42.3 to -36.8   | -40.3  | 1.7   |
++-----------------------------------------------+------------------+--------+-------+
+| H2 after trim (dBc)                           | -52.5 to -38.0   | -45.4  | 4.4   |
++-----------------------------------------------+------------------+--------+-------+
+| OUT less VMID (mV)                            | -39.9 to 64.0    | 0.6    | 26.3  |
++-----------------------------------------------+------------------+--------+-------+
+
+The trim took ATRIM 3 on 7 parts, 4 on 13, 5 on 3, 6 on 5 and 7 on 2, and
+FTRIM 25 to 27. The peak before the amplitude trim spreads 10.4 % sigma over
+mean, against the plan's 7 % that CI's ten samples meet at 5.6 %. The
+sections' current gains and offsets set most of it (design failures,
+section 34), and the item stands in signoff/pending. THD after trim lies
+above -40 dBc on 11 of the 30 parts, with H2 leading, as the stretch row over
+CI's samples shows.
+
+10. Crossings of the trim
+=========================
+
+``make crossings`` ran the production trim at 1.8 V and 27 C and then the
+held point at four crossings of process against the passives and supply,
+two at a time, in 213 s of wall time, with int_pair extracted and the other
+blocks schematic. The trim codes depend only on the process and the
+passives, so each pair shares its codes. The table below gives the figures.
+
++----------------------------------+-------+-------+----------------+-----------+-----------+--------+----------+
+| Crossing                         | FTRIM | ATRIM | Peak at ATRIM  | Frequency | Amplitude | THD    | Drift    |
+|                                  |       |       | 4 (mV)         | (MHz)     | (mV)      | (dBc)  | (%)      |
++==================================+=======+=======+================+===========+===========+========+==========+
+| ff, res and cap high, 1.62 V, 0 C| 5     | 2     | 289.5          | 1.0077    | 233.1     | -40.65 | +1.44    |
++----------------------------------+-------+-------+----------------+-----------+-----------+--------+----------+
+| ff, res and cap high, 1.98 V,    | 5     | 2     | 289.5          | 0.9689    | 242.9     | -41.21 | -2.46    |
+| 70 C                             |       |       |                |           |           |        |          |
++----------------------------------+-------+-------+----------------+-----------+-----------+--------+----------+
+| ss, res and cap low, 1.62 V, 0 C | 60    | 6     | 204.3          | 1.0116    | 240.3     | -40.44 | +1.43    |
++----------------------------------+-------+-------+----------------+-----------+-----------+--------+----------+
+| ss, res and cap low, 1.98 V,     | 60    | 6     | 204.3          | 0.9714    | 256.6     | -40.22 | -2.60    |
+| 70 C                             |       |       |                |           |           |        |          |
++----------------------------------+-------+-------+----------------+-----------+-----------+--------+----------+
+
+The trimmed ATRIM lies at least one code from each end at every corner of
+CI (4, 3 and 6 at tt, slow and fast, section 3) and at both crossings (2 and
+6). The trimmed FTRIM lies 5 codes from the bottom and 3 from the top. With
+CI's spread of 5.6 %, a part three sigma low at the ss crossing peaks at
+170 mV at ATRIM 4 and trims to about 225 mV at ATRIM 7. With the 10.4 % of
+the held-out run of section 9, the same part peaks at 141 mV and ATRIM 7
+gives about 187 mV, which the trim refuses. That margin therefore rests on
+the spread, which section 9 leaves above the plan.

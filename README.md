@@ -33,6 +33,74 @@ VMID ---[midrail follower]---> VM               IBIAS ---[bias]---> CCII+ curren
 FTRIM[5:0] switches both capacitor banks alike.
 ```
 
+## 2. Results
+
+The table below gives every row of the specification and of the project
+with its limit and the worst figure at each corner: tt (1.8 V, 27 C), slow
+(ss, resistors and capacitors high, 1.62 V, 0 C) and fast (ff, resistors and
+capacitors low, 1.98 V, 70 C). A row judged at several supply and temperature
+points gives its worst point, and a row over the ten fixed-seed mismatch
+samples at tt gives their range or the statistic named. int_pair is
+simulated from its extracted layout and every other block from its
+schematic with estimated wire loads. The model rows compare the Verilog-A
+model with those transistors. Stretch rows are printed and gate nothing. The
+rows marked missed stand in signoff/pending with their reasons, and
+equilibrium_sigma is out of reach on three recorded attempts.
+
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| freq_trimmed (MHz) | 0.99 to 1.01 | 0.9996 | 1.005 | 0.9986 | int_pair extracted, other blocks schematic | trim |
+| freq_trimmed_mismatch (MHz), 10 samples | 0.99 to 1.01 | 0.9963 to 1.005 |  |  | int_pair extracted, other blocks schematic | trim |
+| freq_drift (%) | -6 to 6 | -2.704 | -2.725 | -2.795 | int_pair extracted, other blocks schematic | held |
+| amplitude (mV) | 200 to 300 | 246.7 | 247.6 | 262.3 | int_pair extracted, other blocks schematic | held |
+| thd (dBc) | at most -30 | -40.59 | -40.52 | -40.35 | int_pair extracted, other blocks schematic | held |
+| thd_stretch (dBc), stretch | at most -40 | -40.59 | -40.52 | -40.35 | int_pair extracted, other blocks schematic | held |
+| startup (us) | at most 20 | 8.108 | 7.764 | 8.784 | int_pair extracted, other blocks schematic | held |
+| supply_current (uA) | at most 650 | 538.4 |  |  | int_pair extracted, other blocks schematic | supply |
+| oscillation_typical (%) | at most 0.1 | 0.0009423 |  |  | int_pair extracted, other blocks schematic | osc |
+| limit_cycle (%) | at most 1 | 0.04889 | 0.007409 | 0.4575 | int_pair extracted, other blocks schematic | osc |
+| hold_offset (mV) | -6 to -4 | -4.921 | -5.11 | -4.917 | int_pair extracted, other blocks schematic | hold |
+| buffer_stability (deg) | at least 45 | 70.66 | 79.26 | 64.75 | int_pair extracted, other blocks schematic | buffer_loop |
+| ccii_stability (deg) | at least 45 | 51.87 | 52.88 | 50.63 | int_pair extracted, other blocks schematic | ccii_loop |
+| model_agreement (%) | -2 to 2 | 0.5079 | 0.7442 | 1.022 | model against transistors (int_pair extracted, other blocks schematic) | model |
+| trim_monotonic | at least 1 | 1 | 1 | 1 | model against transistors (int_pair extracted, other blocks schematic) | model |
+| trim_step_stretch (%), stretch | at most 1.5 | 1.387 | 1.437 | 1.326 | model against transistors (int_pair extracted, other blocks schematic) | model |
+| sigma_omega | 0.07 to 0.11 | 0.08376 | 0.08524 | 0.07918 | int_pair extracted, other blocks schematic | osc |
+| a_over_e | 2.21 to 2.81 | 2.567 | 2.53 | 2.618 | int_pair extracted, other blocks schematic | osc |
+| s3_breakpoint | 0.9 to 1.1 | 0.9862 | 0.9839 | 0.9857 | int_pair extracted, other blocks schematic | osc |
+| section_conductance | at least 0.97 | 0.9908 | 0.993 | 0.9866 | int_pair extracted, other blocks schematic | conductor |
+| outer_slope_match | 0.98 to 1.02 | 0.9467, missed | 0.9668, missed | 0.9011, missed | int_pair extracted, other blocks schematic | conductor |
+| midrail_impedance (Ohm) | at most 50 | 771.2, missed | 811.3, missed | 775.8, missed | int_pair extracted, other blocks schematic | conductor |
+| clip_level_samples, 10 samples | 0.97 to 1.03 | 0.9785 to 1.013 |  |  | int_pair extracted, other blocks schematic | conductor |
+| clip_level_match | 0.98 to 1.02 | 0.9994 | 0.9987 | 0.9999 | int_pair extracted, other blocks schematic | conductor |
+| s2_offset (mV) | -0.5 to 0.5 | 0.006929 | -0.07619 | 0.1354 | int_pair extracted, other blocks schematic | ccii_loop |
+| s3_offset (mV) | -0.5 to 0.5 | 0.0018 | 0.07358 | -0.06148 | int_pair extracted, other blocks schematic | ccii_loop |
+| atrim_table (%) | 0 to 1 | 0.05738 | 0.08742 | 0.1653 | int_pair extracted, other blocks schematic | bias |
+| reference_start | 0.99 to 1.01 | 1 | 1 | 1 | int_pair extracted, other blocks schematic | bias |
+| release_injection_v1 (mV) | -0.5 to 0.5 | -0.2153 | -0.1528 | -0.2788 | int_pair extracted, other blocks schematic | retrim |
+| release_injection_v2 (mV) | -0.5 to 0.5 | -0.3301 | -0.2417 | -0.4856 | int_pair extracted, other blocks schematic | retrim |
+| retrim_held_v1 (mV) | -0.1 to 0.1 | 0.0001 | 0.0002 | 0.0005 | int_pair extracted, other blocks schematic | retrim |
+| retrim_held_v2 (mV) | -0.1 to 0.1 | 0.0003 | 0.0001 | 0.002 | int_pair extracted, other blocks schematic | retrim |
+| retrim_startup (us) | at most 20 | 8.597 | 10.97 | 7.204 | int_pair extracted, other blocks schematic | retrim |
+| retrim_clean_start | 0 to 0 | 0 | 0 | 0 | int_pair extracted, other blocks schematic | retrim |
+| equilibrium_sigma (mV), out of reach, 10 samples, sigma | at most 1 | 3.219, missed |  |  | int_pair extracted, other blocks schematic | startup_mismatch |
+| peak_nominal_spread, 10 samples, sigma/mean | at most 0.07 | 0.05621 |  |  | int_pair extracted, other blocks schematic | trim |
+| amplitude_samples (mV), 10 samples | 206 to 290 | 240.9 to 262.5 |  |  | int_pair extracted, other blocks schematic | trim |
+| thd_samples_stretch (dBc), stretch, 10 samples | at most -40 | -41.33 to -36.57, missed |  |  | int_pair extracted, other blocks schematic | trim |
+| startup_samples (us), 10 samples | at most 20 | 7.046 to 9.744 |  |  | int_pair extracted, other blocks schematic | startup_mismatch |
+| poly_noise | 0.9 to 1.1 | 1 | 1 | 1 | int_pair extracted, other blocks schematic | noise |
+
+The figures come from the whole sign-off run of the clean-clone .ci/run recorded in doc/runs.rst, section 3, made with `python3 tools/results_table.py`.
+
+int_pair's own configuration ends SIGNOFF PASS (DRC, LVS, the bank rows,
+and both planted faults caught). titratedsine's ends SIGNOFF OPEN, since the
+rows not met stand in signoff/pending, which CI prints. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off. The datasheet in doc/ gives
+the same rows with the pins, the trim procedure, the model, the noise
+estimate, the current of each block, the area and the plots.
+
+## 3. Blocks
+
 The blocks below are each one file. Each leaf is drawn in xschem, and its
 netlist is made by `make netlists`.
 
@@ -59,30 +127,16 @@ Every bench of the macro simulates int_pair from its extracted layout.
 
 ![int_pair layout](doc/int_pair_layout.png)
 
-## 2. Results
-
-The titratedsine datasheet in doc/ gives every row of the specification and
-of the project at each corner with the run that made it, the pins, the trim
-procedure, the model, the noise estimate, the current of each block, the area
-and the plots. Its rows, model and noise figures come from the `signoff
-run` of one clean-clone .ci/run of this design, with int_pair from its
-extracted layout and the other blocks from their schematics with estimated
-wire loads, and the currents, area and plots from the targets of section 3.
-
-int_pair's own configuration ends SIGNOFF PASS (DRC, LVS, the bank rows,
-and both planted faults caught). titratedsine's ends SIGNOFF OPEN: every
-locked row of the specification is met at every corner, the model within 2 %
-of the transistors and its trim sweep monotonic, and the rows not met stand
-in signoff/pending with their reasons, which CI prints.
-
 The macro holds no clocked logic. EN, FTRIM[5:0] and ATRIM[2:0] are static
 inputs that drive transistor inverters and switches inside int_pair and the
 bias block, so the sign-off's logic, Liberty and timing items stand N/A with
 that reason.
 
 The start-up and spectrum plots below are a transistor run at tt with the
-extracted int_pair, FTRIM 26 and ATRIM 4, and the trim plot is the Verilog-A
-model's sweep at each corner from the model bench (`make plots`).
+extracted int_pair, FTRIM 26 and ATRIM 4 (`make plots_transistor`), and the
+trim plot is the Verilog-A model's sweep at each corner from the model
+benches of the sign-off run of section 2 (tools/plot_datasheet.py --model on
+their model_sweep.csv).
 
 ![start-up at tt](doc/startup_tt.png)
 
@@ -90,9 +144,9 @@ model's sweep at each corner from the model bench (`make plots`).
 
 ![frequency against the trim code](doc/trim_codes.png)
 
-## 3. Use
+## 4. Use
 
-On a machine with the tools of section 4, two commands do all the set-up.
+On a machine with the tools of section 5, two commands do all the set-up.
 The first builds the netlists, the model, and the int_pair layout with its
 extraction, then runs the whole oscillator at the typical corner with the
 production trim. It prints each trim run as it ends (10 to 20 s each), then
@@ -114,8 +168,12 @@ place. The following targets make the datasheet's records outside CI.
 | `make currents` | each block's current at tt, from the block_current bench |
 | `make layout_png` | the int_pair layout picture |
 | `python3 tools/area_estimate.py` | the area estimate of the blocks not drawn |
+| `make mismatch` | the production trim at tt on 30 mismatch samples with seeds 101 to 130, which CI does not use (build/mismatch) |
+| `make crossings` | the trim and held point at ff with res and cap high and at ss with res and cap low, each at 1.62 V and 0 C and at 1.98 V and 70 C (build/crossings) |
+| `make kick` | start-up against the hold kick radius on the model at each corner, from the model bench of the last whole sign-off run |
+| `python3 tools/results_table.py --run "..."` | the table of section 2 from the last whole sign-off run |
 
-## 4. Tools
+## 5. Tools
 
 The project needs the following tools.
 
