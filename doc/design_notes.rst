@@ -614,12 +614,12 @@ same area needs less overdrive.
 The first sizing ran the divider at Ic with W=2 L=16 units and single-unit
 section inputs. It matched as well, but its 75 divider units put about 15 pF
 on the divider's gate node, which the 0.43 uA of the divider's stack had to
-slew by about a volt after a supply ramp. The bias block's own start-up
-bench, with the supply and IBIAS ramped over 1 us at slow, then took 20.7 us
-for Ic to settle within 1 %, against 1.35 us before the change, and the
-retrim bench's start-up after a code change at slow rose from 10.9 to
-20.1 us, over its 20 us limit. At 4 Ic and with 8 um2 units the same bench
-settles within 3 us, and retrim gives 11.0 us at slow again.
+slew by about a volt after a supply ramp. A scratch transient of the bias
+block with the bias bench's loads, the supply and IBIAS ramped over 1 us at
+slow, took 20.7 us for Ic to settle within 1 %, against 1.35 us before the
+change, and the retrim bench's start-up after a code change at slow rose
+from 10.9 to 20.1 us, over its 20 us limit. At 4 Ic and with 8 um2 units the
+same transient settles within 3 us, and retrim gives 11.0 us at slow again.
 
 The rest of the peak's spread is the sections' own current gains and
 offsets, which the Ic path does not touch. S2's gain is M7 against M5 on its

@@ -62,17 +62,25 @@ high at code 2.
 3. CI time
 ==========
 
-.ci/run prints the wall time of the test command on its last line. On a
-clean clone of commit 9c6c058 with an empty HOME and a copy of the shared
-folder beside it, on the 8-core machine, the test command took 1061 s. It
-builds the netlists, the model, the int_pair layout and its LVS netlist, runs
-pytest (133 tests) and runs ``signoff run`` on both configurations.
-int_pair's spec group took 61 s and its two planted faults 67 s, and it ended
-with SIGNOFF PASS. titratedsine's spec group took 692 s, with its 34 rows, the
-mismatch samples and the model bench at each corner, and its two planted
-faults 237 s. It ended with SIGNOFF OPEN, with 31 of 34 rows met and the other
-three (outer_slope_match, equilibrium_sigma and midrail_impedance) in
-signoff/pending. The datasheet's figures are those of this run.
+.ci/run prints the wall time and the CPU time (user plus sys, every process
+that the test command waits for) of the test command on its last line. On a
+clean clone of commit b9181f7 with an empty HOME and a copy of the shared
+folder beside it, on the 8-core machine with nothing else running, the test
+command took 1009 s of wall time and 6497 s of CPU time (108 core-minutes),
+inside the 180 core-minutes that a 2-core CI machine allows in its
+120 minutes. It builds the netlists, the model, the int_pair layout and its
+LVS netlist, runs pytest (224 tests) and runs ``signoff run`` on both
+configurations. int_pair's spec group took 92 s and its two planted faults
+92 s, and it ended with SIGNOFF PASS. titratedsine's spec group took 620 s,
+with its 37 rows, the mismatch samples and the model bench at each corner,
+and its two planted faults 200 s. It ended with SIGNOFF OPEN, with 34 of 37
+rows met and the other three (outer_slope_match, equilibrium_sigma, which is
+out of reach on its three records, and midrail_impedance) in
+signoff/pending. An earlier clean-clone run of commit deebbd0, whose only
+difference in the configuration was that the three sample rows of the trim
+ran the trim bench a second time at each sample, took 1160 s of wall time and
+7577 s of CPU time and gave the same figures to the last digit. The README's
+table and the datasheet's figures are those of these runs.
 
 4. Schematic netlist comparison
 ===============================
@@ -159,12 +167,15 @@ met with little margin.
 The datasheet's records that CI does not make were run on this design with
 int_pair from its extracted layout and the other blocks from their
 schematics. ``make currents`` ran the block_current bench at tt, and its sum
-of 532.88 uA equals the supply bench's figure. ``make plots`` ran the two
-transistor runs at tt (61 s) and the model bench at tt, slow and fast side by
-side, whose sweeps make the trim plot. ``python3 tools/area_estimate.py`` read
-the leaf netlists of ``make netlists``. The noise bench was also run alone at
-each corner with ``signoff sim`` while it was built, and gave the figures that
-the sign-off run prints.
+of 538.39 uA equals the supply bench's figure. ``make plots_transistor`` ran
+the two transistor runs at tt for the start-up, spectrum and phase plots. The
+trim plot was drawn by ``tools/plot_datasheet.py --model`` from the
+model_sweep.csv of each corner's model bench of the clean-clone run of
+section 3, and the kick plot and table by ``tools/kick_startup.py --whole``
+on the same model benches, with the equilibrium spread of that run's
+startup_mismatch bench (33 model runs in 4.2 s). ``python3
+tools/area_estimate.py`` read the leaf netlists of ``make netlists``. The
+noise figures are those of the noise bench in the run of section 3.
 
 7. Model agreement while the model was built
 ============================================

@@ -16,12 +16,11 @@ from pathlib import Path
 
 from .benches import FAILURES, TRIM_TEMP, TRIM_VDD, Corner, Journal, held_point, trim_figures, trim_macro
 from .main import leaf_cells
-from .spice import ROOT, SimulationError, corner_header
+from .spice import ROOT, TIMEOUT, SimulationError, corner_header
 from .trim import BANK_RATIO, PEAK_HIGH, PEAK_LOW, TrimRangeError
 
 SEEDS    = "101-130"    # the sign-off run draws seeds 1 to 10
 JOBS     = 4            # samples side by side, one ngspice thread each
-TIMEOUT  = 900          # s, each ngspice run
 VMID     = 0.9
 IBIAS    = 10e-6
 
@@ -269,8 +268,8 @@ def main(argv=None):
                                                          "or build/crossings)")
         command.add_argument("--root", type=Path, default=ROOT, help="project holding spice/, signoff/ and build/")
         command.add_argument("--ratio", type=float, default=BANK_RATIO, help="C(32)/dC of the frequency banks")
-        command.add_argument("--timeout", type=float, default=TIMEOUT, help=f"seconds before an ngspice run fails, "
-                                                                            f"default {TIMEOUT}")
+        command.add_argument("--timeout", type=float, default=TIMEOUT,
+                             help="seconds before an ngspice run fails, none by default")
     arguments = parser.parse_args(argv)
 
     try:

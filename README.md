@@ -90,7 +90,9 @@ equilibrium_sigma is out of reach on three recorded attempts.
 | startup_samples (us), 10 samples | at most 20 | 7.046 to 9.744 |  |  | int_pair extracted, other blocks schematic | startup_mismatch |
 | poly_noise | 0.9 to 1.1 | 1 | 1 | 1 | int_pair extracted, other blocks schematic | noise |
 
-The figures come from the whole sign-off run of the clean-clone .ci/run recorded in doc/runs.rst, section 3, made with `python3 tools/results_table.py`.
+The figures come from the whole sign-off run of the clean-clone .ci/run
+recorded in runs outside CI, section 3, and the table was typed out by
+`python3 tools/results_table.py`.
 
 int_pair's own configuration ends SIGNOFF PASS (DRC, LVS, the bank rows,
 and both planted faults caught). titratedsine's ends SIGNOFF OPEN, since the
