@@ -79,7 +79,9 @@ out of reach on its three records, and midrail_impedance) in
 signoff/pending. An earlier clean-clone run of commit deebbd0, whose only
 difference in the configuration was that the three sample rows of the trim
 ran the trim bench a second time at each sample, took 1160 s of wall time and
-7577 s of CPU time and gave the same figures to the last digit. The README's
+7577 s of CPU time and gave the same figures to the last digit. A last clean-clone run of commit 07b92a6, which changed only documents and
+the default time-out of the runs module, took 1023 s of wall time and 6594 s
+of CPU time (110 core-minutes) and ended with the same verdicts. The README's
 table and the datasheet's figures are those of these runs.
 
 4. Schematic netlist comparison
