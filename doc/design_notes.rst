@@ -642,6 +642,12 @@ started from a transient and the trim read 164 mV at ATRIM 3, while the
 same length at W=0.42 had already stopped the zero-supply operating point
 once (section 29).
 
+With the changed path the model lies 0.51, 0.74 and 1.02 % (tt, slow, fast)
+from the transistors in the clean-clone sign-off run (runs outside CI,
+section 3), against 0.55, 0.74 and 0.53 % before. The fast corner's worst
+code is FTRIM 0, where the model now reads 1.7176 MHz against 1.7002 MHz on
+the transistors. The cause was not traced. The row keeps 0.98 % to its limit.
+
 35. Amplitude trim span
 =======================
 

@@ -318,9 +318,10 @@ the faults found.
        runs above its own small-signal frequency. At slow and FTRIM 0 the
        model rises 0.84 % and the transistors 0.05 %, about 0.17 % of
        frequency per degree of lag. No single lag fits every corner.
-     - None. The lag stays the sections' measured phase at 1 MHz, and the
-       agreement keeps more than 1 % to its limit (design failures, section
-       31).
+     - None. The lag stays the sections' measured phase at 1 MHz. The
+       agreement kept more than 1 % to its limit then, and 0.98 % at fast
+       after the clip path of section 6 (design failures, sections 31 and
+       34).
      - model_agreement at every corner.
    * - 40
      - monotonic took its steps on the frequency, which is not linear in

@@ -277,7 +277,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 40 0 0 {name=CC2 W=2 L=0.5 nf=1 mult=4 a
 C {lab_pin.sym} 2100 40 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 2060 40 0 0 {name=l48 lab=vcp}
 T {cascode, holds the units
-at the diode's Vds} 2190 30 0 0 0.2 0.2 {}
+at the diode's Vds, four
+fingers for 4 Ic} 2190 30 0 0 0.2 0.2 {}
 
 N 2300 -230 2300 -250 {lab=vdd}
 C {lab_pin.sym} 2300 -250 0 1 {name=l49 lab=vdd}

@@ -246,11 +246,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -110 0 1 {name=MPC W=2 L=0.5 nf=1 mult=4
 C {lab_pin.sym} 2140 -110 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 2180 -110 0 1 {name=l46 lab=vcp}
 T {low-voltage cascode of
-the PMOS reference} 2230 -130 0 0 0.2 0.2 {}
+the PMOS reference, four
+fingers at 4 Ic as M10C} 2230 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 1 {name=MNC W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 0 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 2180 0 0 1 {name=l48 lab=vcn}
-T {cascode of MN} 2230 -10 0 0 0.2 0.2 {}
+T {cascode of MN, four
+fingers as MBC} 2230 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 90 0 1 {name=MN W=2.5 L=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 90 0 0 {name=l49 lab=vss}
 T {as MB, turns ib into
