@@ -20,11 +20,10 @@ offset.
 A Miller capacitor across the X driver did not hold the follower loops at
 45 degrees, because the X stage's own gain into the section resistors is only
 about 3. The dominant pole was moved to the gate node ng with a MIM capacitor
-to VDD. A 7 kOhm res_high_po in series with it adds a zero near the crossover,
-which keeps the core midrail follower, with its 100 fF X wire estimate, above
-45 degrees at every corner (ccii_loop). The capacitor is now 19 um square in
-the ccii leaf, set on the extracted core (section 17), and 14 um square in
-the midrail leaf.
+to VDD. A 7 kOhm res_high_po in series with it adds a zero near the crossover.
+The capacitor is 19 um square in the ccii leaf, set on the extracted core
+(section 17). The midrail leaf has 12 um with a 20 kOhm zero resistor and a
+snubber on VM (section 36).
 
 3. Binary amplitude trim
 ========================
@@ -547,10 +546,11 @@ phase at 1 MHz, which the model takes, does not carry exactly into clipping.
 
 The core midrail follower drives every resistor return of the core and the
 sections' X currents. Its output impedance in place, with both states held,
-is 199 Ohm at DC (tt, scratch run), and 251 Ohm at 1 MHz and 771 Ohm at 5 MHz
-(conductor bench, tt), against the plan's 50 Ohm up to 5 MHz.
-VM therefore carries 2 % of V1, which lowers integrator 2's transconductance by
-2.2 % and feeds V1 back into integrator 1 as 0.024 G0 of conductance on V1.
+is 199 Ohm at DC (tt, scratch run before the snubber of section 36, which does
+not act at DC), and 236 Ohm at 1 MHz and 721 Ohm at 5 MHz (conductor bench,
+tt), against the plan's 50 Ohm up to 5 MHz. VM therefore carries about 2 %
+of V1, which lowers integrator 2's transconductance in place by 2.2 % (29.75
+against 30.42 uS) and feeds V1 back into integrator 1.
 Every row that the loop sets is met with it (sigma_omega, a_over_e, the
 frequency rows), and the model takes it in through the in-place admittances
 of section 31. The follower is not redrawn yet. The row midrail_impedance
@@ -664,3 +664,55 @@ when the verified peak lies outside 206 to 290 mV. The old search extended
 its table one step beyond each end and raised an error where that missing
 code was nearest, which refused parts that an existing code would have put
 inside the limit.
+
+36. Follower loops while the macro runs
+=======================================
+
+ccii_loop first opened every follower loop with EN low. The held states then
+hang on VM through the hold gates and the divider, so the core's resistors are
+bootstrapped and the banks load VM through about 1 kOhm. The bench now breaks
+each loop by double injection at its X sense gate, both held and with EN high
+and both states held at VMID by sources, and also with either state moved 100
+mV to a swing peak. On the design before this change it gave the core midrail
+follower 27.2, 36.0 and 17.9 degrees while running (tt, slow, fast), crossing
+over near 38 MHz against 14 to 25 MHz while held, integrator 1 32.9, 35.7 and
+27.4 degrees at the V2 peak, and S1 43.2, 43.2 and 46.1 degrees at the V1 peak
+(``signoff sim`` of ccii_loop at each corner).
+
+While running, the core's resistors load VM directly, and R1 returns
+integrator 1's X current to VM, so VM's own loop enters integrator 1's.
+Scratch runs of the bench's own deck with an ideal 1 nF on VM gave integrator
+1 57.2, 55.0 and 58.6 degrees running and 50.2, 47.6 and 52.5 degrees at the
+V2 peak, so VM was its cause. S1 at the V1 peak kept 43.0, 43.4 and 45.5
+degrees with the same ideal VM, so its dip is its own. 100 mV across RN1 adds
+about 1.4 uA to its 2.5 uA X current, and its crossover rises with it.
+
+The midrail leaf now carries a snubber on VM, about 1 kOhm of res_high_po in
+series with about 11 pF of MIM (six 30 um units), so that VM's load is low and
+resistive above 15 MHz, where the core's followers cross over. Its
+compensation capacitor went from 14 to 12 um and its zero resistor from 6.9 to
+20 kOhm, which puts the zero near 27 MHz. S1's tail reference in the bias
+block is half a unit's width, 1.25 uA, which brings S1's running crossover
+from 13 to 17 MHz down to 9 to 12 MHz. ccii_loop then gives the worst loop
+48.3, 46.0 and 50.4 degrees (integrator 1 at the V2 peak), the core midrail
+follower 69.1, 80.1 and 57.0 degrees running at about 13 MHz and 60.1, 78.6
+and 51.7 degrees held, and S1 51.0, 50.2 and 54.6 degrees at the V1 peak. With
+an ideal VM, integrator 1 at the V2 peak reaches only 47.6 degrees at slow
+(scratch run), so the rest of its margin lies in its own compensation in the
+drawn int_pair. With 1 pF of wire on VM instead of the 100 fF estimate, a
+scratch run kept integrator 1, integrator 2 and S1 at 46.1 degrees or more and
+the core midrail follower at 49.1.
+
+Three other tries failed in scratch runs. A 28 um compensation capacitor alone
+brought the follower to 47 to 65 degrees but left integrator 1 at 38 to 40
+degrees at the V2 peak. A 2 pF capacitor on VM without a resistor left the
+follower at 10 to 19 degrees. Miller compensation from VM to the gain node
+left the follower at 10 degrees or less at every corner.
+
+Against the clean-clone sign-off run before it, ``signoff sim`` at the three
+corners shows that the change moved A/E from 2.57, 2.53 and 2.62 to 2.49, 2.47
+and 2.53, sigma/omega from 0.084, 0.085 and 0.079 to 0.081, 0.083 and 0.076,
+the held THD from -40.6, -40.5 and -40.4 dBc to -40.9, -40.9 and -40.7 dBc,
+and the midrail impedance at 5 MHz from 771, 811 and 776 Ohm to 721, 748 and
+733 Ohm. The shares of the snubber and of S1's tail in these moves were not
+separated. The snubber adds about 16,000 um2 to the area estimate.

@@ -160,7 +160,8 @@ row is unmet it also stands in signoff/pending.
    * - 21
      - The S3 follower had 48.8 degrees at slow.
      - The clipping leaves and the in-place measurement.
-     - ccii_stability on the extracted core, 50.7 degrees or more.
+     - ccii_stability on the extracted core, held and running, 46.0 degrees
+       or more.
    * - 22
      - Resistor widths that the kit does not draw.
      - Every res_high_po at a kit width, named by its width-specific device.
@@ -168,7 +169,7 @@ row is unmet it also stands in signoff/pending.
    * - 23
      - ccii_loop measured its own resistor strings on an ideal midrail.
      - int_pair and the conductor bring each X sense out on its own pin, and
-       ccii_loop breaks every loop in place with EN low.
+       ccii_loop breaks every loop in place, held and running.
      - ccii_stability; the in-place bench found the midrail loops at 25 to 35
        degrees, since mended (design failures, section 14).
    * - 24
@@ -294,9 +295,9 @@ the faults found.
        section 31).
      - model_agreement at every corner.
    * - 36
-     - The core midrail's output impedance in place is 251 Ohm at 1 MHz and
-       771 Ohm at 5 MHz at tt, against the plan's 50 Ohm up to 5 MHz. VM
-       carries 2 % of V1.
+     - The core midrail's output impedance in place is 236 Ohm at 1 MHz and
+       721 Ohm at 5 MHz at tt, against the plan's 50 Ohm up to 5 MHz. VM
+       carries about 2 % of V1.
      - None yet. Every other row is met with it, and the model takes it in
        (design failures, section 32).
      - midrail_impedance from the conductor bench, in signoff/pending.
@@ -443,6 +444,11 @@ which are not built yet.
        10 % (design failures, section 35).
      - atrim_code of trim at every corner; ``make crossings`` (runs outside
        CI).
+   * - 65
+     - Running, the core midrail follower had 17 to 36 degrees, integrator 1
+       27 to 42 and S1 43 at a swing peak.
+     - A snubber on VM and half of S1's tail (design failures, section 36).
+     - ccii_stability, held and running.
 
 The changed clip path was then reviewed by one reviewer who had no part in
 it, with the specification, the plan and the change. The reviewer worked the

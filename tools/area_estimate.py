@@ -45,7 +45,9 @@ def footprint(model, values):
         sheet_width = float(model.rsplit("_", 1)[-1].replace("p", "."))
         return count * (sheet_width + POLY_SPACING) * (length + POLY_HEADS)
     if "cap_mim" in model:
-        return count * values.get("mf", 1) * (width + MIM_MARGIN) * (length + MIM_MARGIN)
+        # xschem writes the unit count as both MF and m, so count it once
+        units = count if "m" in values else count * values.get("mf", 1)
+        return units * (width + MIM_MARGIN) * (length + MIM_MARGIN)
     raise ValueError(f"no footprint rule for {model}")
 
 

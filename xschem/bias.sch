@@ -476,9 +476,12 @@ N 5140 -170 5140 -130 {lab=pu1}
 N 5140 -70 5140 0 {lab=t_s1}
 N 5140 0 5180 0 {lab=t_s1}
 C {lab_wire.sym} 5140 -150 3 0 {name=l110 lab=pu1}
-C {sky130_fd_pr/pfet_01v8.sym} 5120 -200 0 0 {name=PU1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5120 -200 0 0 {name=PU1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5140 -200 0 1 {name=l111 lab=vdd}
-T {2.5 uA, S1 tail reference} 5230 -235 0 0 0.2 0.2 {}
+T {1.25 uA, S1 tail reference,
+half width, so S1's loop
+keeps its margin at the
+swing peak} 5230 -235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 -100 0 0 {name=PU1C W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5140 -100 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 5100 -100 0 0 {name=l113 lab=vcp}

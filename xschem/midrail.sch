@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-L 4 -120 -610 1300 -610 {}
+L 4 -120 -610 1760 -610 {}
 T {midrail.sch   midrail follower, CCII+ voltage path without Z} -120 -600 0 0 0.4 0.4 {}
-L 4 -120 -560 1300 -560 {}
+L 4 -120 -560 1760 -560 {}
 C {iopin.sym} 0 -280 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 190 0 1 {name=p2 lab=vss}
 C {iopin.sym} 0 -40 0 1 {name=p3 lab=y}
-C {iopin.sym} 1200 -50 0 0 {name=p4 lab=x}
-C {iopin.sym} 1200 20 0 0 {name=p5 lab=xs}
+C {iopin.sym} 1700 -50 0 0 {name=p4 lab=x}
+C {iopin.sym} 1700 20 0 0 {name=p5 lab=xs}
 C {iopin.sym} 0 -470 0 1 {name=p6 lab=ib}
 C {iopin.sym} 0 -440 0 1 {name=p7 lab=it}
 C {iopin.sym} 0 -410 0 1 {name=p8 lab=vcn}
@@ -23,6 +23,7 @@ T {tail} 60 220 0 0 0.3 0.3 {}
 T {compensation} 640 -340 0 0 0.3 0.3 {}
 T {bias reference} 760 220 0 0 0.3 0.3 {}
 T {X driver} 1020 -340 0 0 0.3 0.3 {}
+T {snubber} 1400 -340 0 0 0.3 0.3 {}
 
 N 0 -280 220 -280 {lab=vdd}
 N 220 -280 480 -280 {lab=vdd}
@@ -33,6 +34,7 @@ N 220 190 340 190 {lab=vss}
 N 340 190 480 190 {lab=vss}
 N 480 190 820 190 {lab=vss}
 N 820 190 1060 190 {lab=vss}
+N 1060 190 1400 190 {lab=vss}
 
 N 220 -280 220 -230 {lab=vdd}
 N 480 -280 480 -230 {lab=vdd}
@@ -100,13 +102,13 @@ T {two of two} 490 145 0 0 0.2 0.2 {}
 N 680 -220 680 -190 {lab=nz}
 N 680 -130 680 -100 {lab=ng}
 C {lab_wire.sym} 680 -205 3 0 {name=l13 lab=nz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -250 0 0 {name=CC W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -250 0 0 {name=CC W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {dominant pole at ng} 740 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 680 -160 2 0 {name=RZ L=28.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 680 -160 2 0 {name=RZ L=86 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 700 -160 0 1 {name=l14 lab=vss}
-T {about 6.9 kOhm, zero near
-the crossover lifts the
-X wire pole} 740 -170 0 0 0.2 0.2 {}
+T {about 20 kOhm, zero near
+27 MHz lifts the
+crossover} 740 -170 0 0 0.2 0.2 {}
 
 N 820 30 820 60 {lab=nb}
 N 820 120 820 190 {lab=vss}
@@ -131,7 +133,8 @@ N 1060 -280 1060 -230 {lab=vdd}
 N 1060 -170 1060 -140 {lab=px}
 N 1060 -80 1060 -50 {lab=x}
 N 1060 -50 1060 -30 {lab=x}
-N 1060 -50 1200 -50 {lab=x}
+N 1060 -50 1400 -50 {lab=x}
+N 1400 -50 1700 -50 {lab=x}
 N 1060 30 1060 60 {lab=sx}
 N 1060 120 1060 190 {lab=vss}
 C {lab_wire.sym} 1060 -155 3 0 {name=l20 lab=px}
@@ -153,3 +156,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 90 0 0 {name=M6 W=2 L=2 nf=1 mult=1 ad="'int
 C {lab_pin.sym} 1060 90 0 1 {name=l27 lab=vss}
 T {X sink, the
 class-A range} 1150 80 0 0 0.2 0.2 {}
+
+N 1400 -50 1400 -20 {lab=x}
+N 1400 40 1400 70 {lab=snb}
+N 1400 130 1400 190 {lab=vss}
+C {lab_wire.sym} 1400 55 3 0 {name=l28 lab=snb}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 10 0 0 {name=RD L=3.2 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {lab_pin.sym} 1380 10 0 0 {name=l29 lab=vss}
+T {about 1 kOhm, VM's load
+above 15 MHz, where the
+core's followers cross over} 1520 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CD W=30 L=30 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+T {about 11 pF,
+six 30 um units} 1520 90 0 0 0.2 0.2 {}

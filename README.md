@@ -111,8 +111,8 @@ netlist is made by `make netlists`.
 | ccii | xschem/ccii.sch | class-A CCII+, nfet_01v8_lvt pair, PMOS X driver, cascoded Z; both integrators and S1 |
 | clip_sink | xschem/clip_sink.sch | S2: CCII+ with its X stage at 4 Ic into Rc/4 and a 1:4 Z copy, X sinking clipped, and a gain-node clamp |
 | clip_source | xschem/clip_source.sch | S3: the same pair, density and clamp, NMOS X driver against a 4 Ic source, X sourcing clipped |
-| midrail | xschem/midrail.sch | core midrail follower, the CCII+ voltage path with a short X driver and no Z |
-| midrail_buffer | xschem/midrail_buffer.sch | the buffer's midrail follower, as midrail with a larger compensation capacitor for its light load |
+| midrail | xschem/midrail.sch | core midrail follower, the CCII+ voltage path with a short X driver and no Z, and a 1 kOhm and 11 pF snubber on VM |
+| midrail_buffer | xschem/midrail_buffer.sch | the buffer's midrail follower, the same voltage path with a larger compensation capacitor for its light load and no snubber |
 | bias | xschem/bias.sch | cascoded mirrors from IBIAS, Ic from a divider of units of one size with its ATRIM bits, and a constant-gm reference for both integrators' tails |
 | trim_switch | xschem/trim_switch.sch | switch at one bank unit's bottom plate |
 | out_buffer | xschem/out_buffer.sch | two-stage Miller amplifier, gain 2.5 by res_high_po, class-A output |
