@@ -126,6 +126,10 @@ layout`). Both banks share one common-centroid array of 4.8 um MIM units in a
 ring of dummies, R1, R2, RN1, Rc2 and Rc3 share one interdigitated array of
 res_high_po_1p41 units with dummies, and the two integrators are drawn alike.
 Every bench of the macro simulates int_pair from its extracted layout.
+spice/int_pair.spice is the LVS source and carries no wiring capacitance, so
+the macro simulated with it runs fast and fails to trim into range at the
+fast corner. Simulate the macro with the extracted int_pair (`make
+extracted`).
 
 ![int_pair layout](doc/int_pair_layout.png)
 
