@@ -716,3 +716,15 @@ the held THD from -40.6, -40.5 and -40.4 dBc to -40.9, -40.9 and -40.7 dBc,
 and the midrail impedance at 5 MHz from 771, 811 and 776 Ohm to 721, 748 and
 733 Ohm. The shares of the snubber and of S1's tail in these moves were not
 separated. The snubber adds about 16,000 um2 to the area estimate.
+
+The snubber's two devices draw their own mismatch, so every later draw of the
+netlist moved and CI's ten fixed-seed samples are now other parts. On them the
+peak at ATRIM 4 and the trimmed FTRIM spreads 8.0 % over its mean against the
+7 % of peak_nominal_spread, and V1's equilibrium spreads 3.9 mV (clean-clone
+sign-off run, runs outside CI, section 3). A scratch copy with the same
+snubber placed last in the top level, so that every other device keeps its old
+draw, gave 5.5 % on the ten samples (trim bench, ``signoff sim`` with ten
+samples at tt), against 5.6 % before the change, so the change does not move
+the spread itself. peak_nominal_spread stands in signoff/pending with that
+figure, and the 10.4 % of the seeds that CI does not use (runs outside CI,
+section 9) remains the better estimate of the design's spread.
