@@ -81,8 +81,8 @@ to 0.27 V. The production trim runs at 1.8 V and 27 C.
    more, since the amplitude code moves the loop's excess phase. Retry once at
    the neighbouring FTRIM code if it is more than half a step off.
 6. Refuse the part if the peak verified at the final codes lies outside 206
-   to 290 mV. The window leaves room for the -2.8 and +3.4 % that the held
-   amplitude drifts over supply and temperature.
+   to 290 mV. The window leaves room for the -2.4 and +2.7 % that the held
+   amplitude drifts over supply and temperature at tt.
 
 The product code in python/titratedsine/trim.py runs this procedure on the
 simulated macro.
@@ -102,16 +102,16 @@ other blocks schematic).
 +-----------------------------------------------+-------------+-------------+-------------+
 | OUT less VMID (mV)                            | tt          | slow        | fast        |
 +===============================================+=============+=============+=============+
-| at the corner's supply and temperature        | 6.0         | 6.0         | 5.9         |
+| at the corner's supply and temperature        | 6.8         | 6.8         | 6.9         |
 +-----------------------------------------------+-------------+-------------+-------------+
-| over 1.62 and 1.98 V, 0 and 70 C              | 5.0 to 6.7  | 5.3 to 6.9  | 4.3 to 6.1  |
+| over 1.62 and 1.98 V, 0 and 70 C              | 5.9 to 7.5  | 6.2 to 7.6  | 5.3 to 6.9  |
 +-----------------------------------------------+-------------+-------------+-------------+
 | over the 10 mismatch samples, 1.8 V, 27 C     | -33.3 to    |             |             |
-|                                               | 12.6, sigma |             |             |
-|                                               | 14.0        |             |             |
+|                                               | 67.3, sigma |             |             |
+|                                               | 28.4        |             |             |
 +-----------------------------------------------+-------------+-------------+-------------+
 
-The spread over the samples is V2's equilibrium spread (4.5 mV sigma in the
+The spread over the samples is V2's equilibrium spread (7.4 mV sigma in the
 same run's startup_mismatch bench) times the buffer's gain, with the
 buffer's own offset.
 
@@ -119,49 +119,50 @@ buffer's own offset.
 --------------------------------
 
 While EN is low, V1 is held 5 mV below VM and V2 on VM. The offsets of each
-part move the loop's own equilibrium away from VM in both states, and the
-kick at release is the distance in (V1, V2) of the held point from that
+part move the loop's own equilibrium away from VM in both states, and the kick
+at release is the distance in (V1, V2) of the held point from that
 equilibrium. A shorter kick takes longer to grow, by ln(5 mV/r)/sigma for a
 kick of radius r at the growth rate sigma. The table gives the start-up from
 the release of EN to 90 % of the final OUT peak for a kick along V1, from the
 Verilog-A model with the parameters of the model bench at each corner and its
-trimmed FTRIM code (26, 5 and 58). It was made by ``make kick``
-(tools/kick_startup.py) on the model benches of the sign-off run of section
-4. The model starts up faster than the transistors, 7.4 us at tt from 5 mV
-against 8.1 us from the hold in the held bench.
+trimmed FTRIM code (25, 5 and 57). It was made by tools/kick_startup.py
+(``make kick``) on the model benches of the sign-off run of section 4, with
+that run's equilibrium spread given on its command line (runs outside CI,
+section 6). The model starts up faster than the transistors, 7.3 us at tt from
+5 mV against 8.1 us from the hold in the held bench.
 
 +-------------+---------+---------+---------+---------------------+
 | Kick radius | tt (us) | slow    | fast    | Parts under the     |
 |             |         | (us)    | (us)    | radius              |
 +=============+=========+=========+=========+=====================+
-| 5 mV        | 7.35    | 7.14    | 7.82    | 0.53                |
+| 5 mV        | 7.32    | 7.18    | 7.85    | 0.18                |
 +-------------+---------+---------+---------+---------------------+
-| 2 mV        | 9.09    | 8.85    | 9.67    | 0.12                |
+| 2 mV        | 9.11    | 8.95    | 9.74    | 0.025               |
 +-------------+---------+---------+---------+---------------------+
-| 1 mV        | 10.40   | 10.12   | 11.06   | 0.030               |
+| 1 mV        | 10.44   | 10.26   | 11.17   | 6.1e-3              |
 +-------------+---------+---------+---------+---------------------+
-| 500 uV      | 11.72   | 11.41   | 12.45   | 7.6e-3              |
+| 500 uV      | 11.78   | 11.57   | 12.63   | 1.5e-3              |
 +-------------+---------+---------+---------+---------------------+
-| 200 uV      | 13.46   | 13.09   | 14.28   | 1.2e-3              |
+| 200 uV      | 13.57   | 13.34   | 14.54   | 2.4e-4              |
 +-------------+---------+---------+---------+---------------------+
-| 100 uV      | 14.77   | 14.38   | 15.69   | 3.1e-4              |
+| 100 uV      | 14.91   | 14.65   | 15.97   | 6.0e-5              |
 +-------------+---------+---------+---------+---------------------+
-| 50 uV       | 16.09   | 15.65   | 17.08   | 7.6e-5              |
+| 50 uV       | 16.24   | 15.97   | 17.40   | 1.5e-5              |
 +-------------+---------+---------+---------+---------------------+
-| 20 uV       | 17.82   | 17.35   | 18.92   | 1.2e-5              |
+| 20 uV       | 18.04   | 17.73   | 19.32   | 2.4e-6              |
 +-------------+---------+---------+---------+---------------------+
-| 10 uV       | 19.15   | 18.62   | 20.30   | 3.1e-6              |
+| 10 uV       | 19.37   | 19.04   | 20.77   | 6.0e-7              |
 +-------------+---------+---------+---------+---------------------+
 
 The last column is the share of parts whose kick is shorter than the radius,
 the density of the equilibrium spread integrated over the disc about the held
 point. The spread is that of the same run's startup_mismatch bench over the
-ten samples at tt: V1's equilibrium -4.0 mV from VM with 3.2 mV sigma, V2's
-+1.7 mV with 4.5 mV sigma, and a correlation of -0.25, taken at every corner.
-Those samples gave kicks of 2.3 to 10.4 mV and start-up of 7.0 to 9.7 us on
+ten samples at tt: V1's equilibrium -0.1 mV from VM with 3.9 mV sigma, V2's
++1.7 mV with 7.4 mV sigma, and a correlation of -0.46, taken at every corner.
+Those samples gave kicks of 1.8 to 15.4 mV and start-up of 6.3 to 10.8 us on
 the transistors. On the model, the start-up reaches 20 us at a radius of
-6.4, 4.7 and 11.6 uV (tt, slow and fast), under which 1.2e-6, 6.9e-7 and
-4.1e-6 of parts fall. Ten samples fix the spread's mean and correlation only
+7.2, 6.1 and 14.4 uV (tt, slow and fast), under which 3.1e-7, 2.2e-7 and
+1.2e-6 of parts fall. Ten samples fix the spread's mean and correlation only
 roughly, so these shares are estimates.
 
 .. image:: kick_startup.png
@@ -194,100 +195,100 @@ fixed-seed mismatch samples at tt gives their range or the statistic named.
      - Bench
    * - freq_trimmed (MHz)
      - 0.99 to 1.01
-     - 0.9996
      - 1.005
-     - 0.9986
+     - 1
+     - 1
      - int_pair extracted, other blocks schematic
      - trim
    * - freq_trimmed_mismatch (MHz), 10 samples
      - 0.99 to 1.01
-     - 0.9963 to 1.005
+     - 0.9991 to 1.004
      - 
      - 
      - int_pair extracted, other blocks schematic
      - trim
    * - freq_drift (%)
      - -6 to 6
-     - -2.704
-     - -2.725
-     - -2.795
+     - -2.802
+     - -2.821
+     - -2.89
      - int_pair extracted, other blocks schematic
      - held
    * - amplitude (mV)
      - 200 to 300
-     - 246.7
-     - 247.6
-     - 262.3
+     - 242.5
+     - 243
+     - 255.5
      - int_pair extracted, other blocks schematic
      - held
    * - thd (dBc)
      - at most -30
-     - -40.59
-     - -40.52
-     - -40.35
+     - -40.88
+     - -40.88
+     - -40.67
      - int_pair extracted, other blocks schematic
      - held
    * - thd_stretch (dBc), stretch
      - at most -40
-     - -40.59
-     - -40.52
-     - -40.35
+     - -40.88
+     - -40.88
+     - -40.67
      - int_pair extracted, other blocks schematic
      - held
    * - startup (us)
      - at most 20
-     - 8.108
-     - 7.764
-     - 8.784
+     - 8.074
+     - 7.789
+     - 8.796
      - int_pair extracted, other blocks schematic
      - held
    * - supply_current (uA)
      - at most 650
-     - 538.4
+     - 535.6
      - 
      - 
      - int_pair extracted, other blocks schematic
      - supply
    * - oscillation_typical (%)
      - at most 0.1
-     - 0.0009423
+     - 6.355e-13
      - 
      - 
      - int_pair extracted, other blocks schematic
      - osc
    * - limit_cycle (%)
      - at most 1
-     - 0.04889
-     - 0.007409
-     - 0.4575
+     - 0.04277
+     - 0.006659
+     - 0.3992
      - int_pair extracted, other blocks schematic
      - osc
    * - hold_offset (mV)
      - -6 to -4
-     - -4.921
-     - -5.11
-     - -4.917
+     - -4.941
+     - -5.156
+     - -4.939
      - int_pair extracted, other blocks schematic
      - hold
    * - buffer_stability (deg)
      - at least 45
      - 70.66
      - 79.26
-     - 64.75
+     - 64.74
      - int_pair extracted, other blocks schematic
      - buffer_loop
    * - ccii_stability (deg)
      - at least 45
-     - 51.87
-     - 52.88
-     - 50.63
+     - 48.32
+     - 45.98
+     - 50.36
      - int_pair extracted, other blocks schematic
      - ccii_loop
    * - model_agreement (%)
      - -2 to 2
-     - 0.5079
-     - 0.7442
-     - 1.022
+     - 0.5898
+     - 0.8371
+     - 0.4309
      - model against transistors (int_pair extracted, other blocks schematic)
      - model
    * - trim_monotonic
@@ -299,56 +300,56 @@ fixed-seed mismatch samples at tt gives their range or the statistic named.
      - model
    * - trim_step_stretch (%), stretch
      - at most 1.5
-     - 1.387
-     - 1.437
-     - 1.326
+     - 1.38
+     - 1.432
+     - 1.315
      - model against transistors (int_pair extracted, other blocks schematic)
      - model
    * - sigma_omega
      - 0.07 to 0.11
-     - 0.08376
-     - 0.08524
-     - 0.07918
+     - 0.08104
+     - 0.0827
+     - 0.07616
      - int_pair extracted, other blocks schematic
      - osc
    * - a_over_e
      - 2.21 to 2.81
-     - 2.567
+     - 2.495
+     - 2.465
      - 2.53
-     - 2.618
      - int_pair extracted, other blocks schematic
      - osc
    * - s3_breakpoint
      - 0.9 to 1.1
+     - 0.9876
+     - 0.9861
      - 0.9862
-     - 0.9839
-     - 0.9857
      - int_pair extracted, other blocks schematic
      - osc
    * - section_conductance
      - at least 0.97
-     - 0.9908
-     - 0.993
-     - 0.9866
+     - 0.9911
+     - 0.9932
+     - 0.9871
      - int_pair extracted, other blocks schematic
      - conductor
    * - outer_slope_match
      - 0.98 to 1.02
-     - 0.9467, missed
-     - 0.9668, missed
-     - 0.9011, missed
+     - 0.9461, missed
+     - 0.9662, missed
+     - 0.9014, missed
      - int_pair extracted, other blocks schematic
      - conductor
    * - midrail_impedance (Ohm)
      - at most 50
-     - 771.2, missed
-     - 811.3, missed
-     - 775.8, missed
+     - 720.7, missed
+     - 748.4, missed
+     - 732.8, missed
      - int_pair extracted, other blocks schematic
      - conductor
    * - clip_level_samples, 10 samples
      - 0.97 to 1.03
-     - 0.9785 to 1.013
+     - 0.9808 to 1.01
      - 
      - 
      - int_pair extracted, other blocks schematic
@@ -362,16 +363,16 @@ fixed-seed mismatch samples at tt gives their range or the statistic named.
      - conductor
    * - s2_offset (mV)
      - -0.5 to 0.5
-     - 0.006929
-     - -0.07619
-     - 0.1354
+     - 0.007661
+     - -0.07454
+     - 0.1364
      - int_pair extracted, other blocks schematic
      - ccii_loop
    * - s3_offset (mV)
      - -0.5 to 0.5
-     - 0.0018
-     - 0.07358
-     - -0.06148
+     - 0.002436
+     - 0.07506
+     - -0.0607
      - int_pair extracted, other blocks schematic
      - ccii_loop
    * - atrim_table (%)
@@ -390,37 +391,37 @@ fixed-seed mismatch samples at tt gives their range or the statistic named.
      - bias
    * - release_injection_v1 (mV)
      - -0.5 to 0.5
-     - -0.2153
-     - -0.1528
-     - -0.2788
+     - -0.2192
+     - -0.1696
+     - -0.2805
      - int_pair extracted, other blocks schematic
      - retrim
    * - release_injection_v2 (mV)
      - -0.5 to 0.5
-     - -0.3301
-     - -0.2417
-     - -0.4856
+     - -0.3018
+     - -0.2315
+     - -0.3646
      - int_pair extracted, other blocks schematic
      - retrim
    * - retrim_held_v1 (mV)
      - -0.1 to 0.1
+     - 0
      - 0.0001
-     - 0.0002
      - 0.0005
      - int_pair extracted, other blocks schematic
      - retrim
    * - retrim_held_v2 (mV)
      - -0.1 to 0.1
      - 0.0003
-     - 0.0001
-     - 0.002
+     - -0.0001
+     - 0.0021
      - int_pair extracted, other blocks schematic
      - retrim
    * - retrim_startup (us)
      - at most 20
-     - 8.597
-     - 10.97
-     - 7.204
+     - 8.656
+     - 11.02
+     - 7.201
      - int_pair extracted, other blocks schematic
      - retrim
    * - retrim_clean_start
@@ -432,35 +433,35 @@ fixed-seed mismatch samples at tt gives their range or the statistic named.
      - retrim
    * - equilibrium_sigma (mV), out of reach, 10 samples, sigma
      - at most 1
-     - 3.219, missed
+     - 3.947, missed
      - 
      - 
      - int_pair extracted, other blocks schematic
      - startup_mismatch
    * - peak_nominal_spread, 10 samples, sigma/mean
      - at most 0.07
-     - 0.05621
+     - 0.08039, missed
      - 
      - 
      - int_pair extracted, other blocks schematic
      - trim
    * - amplitude_samples (mV), 10 samples
      - 206 to 290
-     - 240.9 to 262.5
+     - 242.6 to 265.2
      - 
      - 
      - int_pair extracted, other blocks schematic
      - trim
    * - thd_samples_stretch (dBc), stretch, 10 samples
      - at most -40
-     - -41.33 to -36.57, missed
+     - -42.28 to -37.92, missed
      - 
      - 
      - int_pair extracted, other blocks schematic
      - trim
    * - startup_samples (us), 10 samples
      - at most 20
-     - 7.046 to 9.744
+     - 6.283 to 10.76
      - 
      - 
      - int_pair extracted, other blocks schematic
@@ -475,12 +476,12 @@ fixed-seed mismatch samples at tt gives their range or the statistic named.
 
 Rows marked "missed" stand in signoff/pending with their reasons and the
 attempts made, and equilibrium_sigma is out of reach on the three attempts
-recorded in signoff/records. The frequency at FTRIM 32 before trim is 0.942,
-0.749 and 1.207 MHz (model bench, at the corner's supply and temperature,
+recorded in signoff/records. The frequency at FTRIM 32 before trim is 0.938,
+0.747 and 1.197 MHz (model bench, at the corner's supply and temperature,
 ATRIM at its trimmed code). Over the ten samples the peak at ATRIM 4 and the
-trimmed FTRIM lies between 233.7 and 269.2 mV, the trim takes ATRIM 3 to 5,
-and THD after trim lies between -41.3 and -36.6 dBc with H2 leading (-47.1 to
--37.7 dBc), which the V1 servo is planned to remove.
+trimmed FTRIM lies between 216.5 and 267.9 mV, the trim takes ATRIM 3 to 6,
+and THD after trim lies between -42.3 and -37.9 dBc, with H2 at -52.5 to
+-39.5 dBc, which the V1 servo is planned to remove.
 
 5. Behavioural model
 ====================
@@ -512,51 +513,51 @@ supply and temperature, at the trimmed ATRIM code.
 +-------------------------------------------+-------------+-------------+-------------+
 | Figure                                    | tt          | slow        | fast        |
 +===========================================+=============+=============+=============+
-| trimmed codes FTRIM, ATRIM                | 26, 4       | 5, 3        | 58, 6       |
+| trimmed codes FTRIM, ATRIM                | 25, 4       | 5, 3        | 57, 6       |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at FTRIM 0 (MHz)              | 1.3619      | 1.0927      | 1.7002      |
+| transistors at FTRIM 0 (MHz)              | 1.3515      | 1.0874      | 1.6944      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at FTRIM 0 (MHz)                    | 1.3668      | 1.1009      | 1.7176      |
+| model at FTRIM 0 (MHz)                    | 1.3589      | 1.0965      | 1.7017      |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at FTRIM 32 (MHz)             | 0.9422      | 0.7494      | 1.2067      |
+| transistors at FTRIM 32 (MHz)             | 0.9377      | 0.7471      | 1.1967      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at FTRIM 32 (MHz)                   | 0.9470      | 0.7543      | 1.2066      |
+| model at FTRIM 32 (MHz)                   | 0.9432      | 0.7522      | 1.1987      |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at FTRIM 63 (MHz)             | 0.7276      | 0.5757      | 0.9374      |
+| transistors at FTRIM 63 (MHz)             | 0.7250      | 0.5744      | 0.9317      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at FTRIM 63 (MHz)                   | 0.7301      | 0.5781      | 0.9373      |
+| model at FTRIM 63 (MHz)                   | 0.7278      | 0.5769      | 0.9324      |
 +-------------------------------------------+-------------+-------------+-------------+
-| transistors at the trimmed codes (MHz)    | 0.9996      | 1.0197      | 0.9723      |
+| transistors at the trimmed codes (MHz)    | 1.0046      | 1.0152      | 0.9733      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model at the trimmed codes (MHz)          | 1.0046      | 1.0273      | 0.9721      |
+| model at the trimmed codes (MHz)          | 1.0105      | 1.0235      | 0.9741      |
 +-------------------------------------------+-------------+-------------+-------------+
-| freq_error_pct, the largest of the four   | +0.51       | +0.74       | +1.02       |
+| freq_error_pct, the largest of the four   | +0.59       | +0.84       | +0.43       |
 +-------------------------------------------+-------------+-------------+-------------+
 | monotonic                                 | 1           | 1           | 1           |
 +-------------------------------------------+-------------+-------------+-------------+
-| max_trim_step_pct (FTRIM 0 to 1)          | 1.39        | 1.44        | 1.33        |
+| max_trim_step_pct (FTRIM 0 to 1)          | 1.38        | 1.43        | 1.32        |
 +-------------------------------------------+-------------+-------------+-------------+
-| model OUT peak at the trimmed codes (mV)  | 231.4       | 234.3       | 240.9       |
+| model OUT peak at the trimmed codes (mV)  | 226.4       | 228.4       | 234.2       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model THD over 200 periods (dBc)          | -45.1       | -45.0       | -45.1       |
+| model THD over 200 periods (dBc)          | -45.0       | -44.9       | -45.0       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H2 (dBc)                            | -63.1       | -67.6       | -57.3       |
+| model H2 (dBc)                            | -63.1       | -67.6       | -57.6       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H3 (dBc)                            | -45.2       | -45.0       | -45.4       |
+| model H3 (dBc)                            | -45.1       | -44.9       | -45.3       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H5 (dBc)                            | -66.0       | -65.8       | -66.4       |
+| model H5 (dBc)                            | -66.3       | -66.1       | -66.8       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H7 (dBc)                            | -94.4       | -95.0       | -95.9       |
+| model H7 (dBc)                            | -98.6       | -99.3       | -101.0      |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H9 (dBc)                            | -91.9       | -91.3       | -92.2       |
+| model H9 (dBc)                            | -90.9       | -90.2       | -91.1       |
 +-------------------------------------------+-------------+-------------+-------------+
-| model H4, H6, H8 (dBc)                    | below -100  | below -104  | below -95   |
+| model H4, H6, H8 (dBc)                    | below -100  | below -103  | below -94   |
 +-------------------------------------------+-------------+-------------+-------------+
 
 The model carries the frequency and the conductor's odd harmonics. Its THD
-lies about 4.5 dB below the transistors' (-40.6 dBc at tt, held bench),
+lies about 4.1 dB below the transistors' (-40.9 dBc at tt, held bench),
 because it holds no second harmonic of the buffer and the sections' offsets
-and no distortion of the integrators, and its OUT peak lies 5 to 9 % below
+and no distortion of the integrators, and its OUT peak lies 6 to 9 % below
 the transistors'. The largest trim step is the one from FTRIM 0 to 1 at every
 corner, where the period law puts it.
 
@@ -628,20 +629,20 @@ equals the supply bench's figure.
 +----------------------------------------+-----------+
 | Block                                  | uA        |
 +========================================+===========+
-| bias (mirrors, constant-gm reference,  | 105.2     |
+| bias (mirrors, constant-gm reference,  | 104.3     |
 | Ic divider)                            |           |
 +----------------------------------------+-----------+
 | core midrail follower                  | 40.9      |
 +----------------------------------------+-----------+
 | buffer midrail follower                | 9.7       |
 +----------------------------------------+-----------+
-| int_pair (both integrators, hold)      | 53.2      |
+| int_pair (both integrators, hold)      | 53.3      |
 +----------------------------------------+-----------+
-| conductor (S1, S2, S3)                 | 29.6      |
+| conductor (S1, S2, S3)                 | 27.6      |
 +----------------------------------------+-----------+
-| output buffer                          | 299.7     |
+| output buffer                          | 299.8     |
 +----------------------------------------+-----------+
-| total                                  | 538.4     |
+| total                                  | 535.6     |
 +----------------------------------------+-----------+
 
 8. Area
@@ -657,11 +658,11 @@ following table, with top-level wiring not counted.
 +----------------------------------------+---------+-----------+
 | Block                                  | Devices | um2       |
 +========================================+=========+===========+
-| core midrail follower                  | 15      | 1,251     |
+| core midrail follower                  | 17      | 16,892    |
 +----------------------------------------+---------+-----------+
 | buffer midrail follower                | 15      | 2,301     |
 +----------------------------------------+---------+-----------+
-| bias                                   | 77      | 2,606     |
+| bias                                   | 77      | 2,590     |
 +----------------------------------------+---------+-----------+
 | conductor S1 (ccii)                    | 19      | 2,539     |
 +----------------------------------------+---------+-----------+
@@ -671,11 +672,13 @@ following table, with top-level wiring not counted.
 +----------------------------------------+---------+-----------+
 | output buffer                          | 17      | 9,503     |
 +----------------------------------------+---------+-----------+
-| total of the blocks not drawn          |         | 21,759    |
+| total of the blocks not drawn          |         | 37,384    |
 +----------------------------------------+---------+-----------+
 
-With int_pair, the macro comes to about 120,000 um2 before top-level wiring,
-of which the two capacitor banks and their ring of dummies take most.
+With int_pair, the macro comes to about 135,000 um2 before top-level wiring,
+of which the two capacitor banks and their ring of dummies take most. The
+core midrail follower's snubber capacitor, six 30 um MIM units, takes about
+15,000 um2 of the estimate.
 
 9. Plots
 ========

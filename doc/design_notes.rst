@@ -630,8 +630,8 @@ plan's fix, S3's Z copy taken from its gain node as in S2, gives the copy the
 wrong sign. S3's X driver is an NMOS sink reached through the mirror, so a
 PMOS copy from the gain node sources where the Z output must sink, and S3
 would become a CCII- section with positive conductance. The gains therefore
-stay at their unit sizes, and the peak's spread is met with them. The item
-stands in signoff/pending.
+stay at their unit sizes, and the peak's spread misses 7 % on CI's present
+samples with them (section 36). The item stands in signoff/pending.
 
 The clamp of each clipping section takes its current from a long device
 beside the input diode, W=0.6 L=20, which now carries about a quarter of Ic
@@ -642,11 +642,13 @@ started from a transient and the trim read 164 mV at ATRIM 3, while the
 same length at W=0.42 had already stopped the zero-supply operating point
 once (section 29).
 
-With the changed path the model lies 0.51, 0.74 and 1.02 % (tt, slow, fast)
-from the transistors in the clean-clone sign-off run (runs outside CI,
-section 3), against 0.55, 0.74 and 0.53 % before. The fast corner's worst
-code is FTRIM 0, where the model now reads 1.7176 MHz against 1.7002 MHz on
-the transistors. The cause was not traced. The row keeps 0.98 % to its limit.
+With the changed path the model lay 0.51, 0.74 and 1.02 % (tt, slow, fast)
+from the transistors in the clean-clone sign-off run of commit 07b92a6
+(runs outside CI, section 3), against 0.55, 0.74 and 0.53 % before. The fast
+corner's worst code was FTRIM 0, where the model read 1.7176 MHz against
+1.7002 MHz on the transistors. The cause was not traced. After the midrail
+snubber of section 36 the model lies 0.59, 0.84 and 0.43 % from the
+transistors, and the row keeps 1.16 % to its limit.
 
 35. Amplitude trim span
 =======================

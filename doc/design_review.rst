@@ -320,9 +320,9 @@ the faults found.
        model rises 0.84 % and the transistors 0.05 %, about 0.17 % of
        frequency per degree of lag. No single lag fits every corner.
      - None. The lag stays the sections' measured phase at 1 MHz. The
-       agreement kept more than 1 % to its limit then, and 0.98 % at fast
-       after the clip path of section 6 (design failures, sections 31 and
-       34).
+       agreement kept more than 1 % to its limit then, 0.98 % at fast
+       after the clip path of section 6, and 1.16 % at slow after the
+       midrail snubber (design failures, sections 31, 34 and 36).
      - model_agreement at every corner.
    * - 40
      - monotonic took its steps on the frequency, which is not linear in
@@ -372,8 +372,8 @@ which are not built yet.
        (14 % sigma over mean), because Ic passed mirrors of 1 to 2 um2 units.
      - Every device of the Ic path is a long unit sized from the kit's
        matching constants, units of one size in each ratio (design failures,
-       section 34). Over CI's samples E- spreads 0.87 %, E+ 1.11 % and their
-       ratio 1.10 %.
+       section 34). Over CI's samples E- spreads 1.17 %, E+ 0.97 % and their
+       ratio 0.87 %.
      - clip_level_samples (conductor, every sample) and peak_nominal_spread
        (trim, sigma over mean) over the 10 samples at tt.
    * - 44

@@ -6,15 +6,19 @@ titratedsine runs outside CI
 =================
 
 One 40 us transient of the whole macro at tt, from .ic near the cycle with
-the 5 ns step of the measuring decks, was timed on this design with
+the 5 ns step of the measuring decks, was timed on the design before the
+midrail snubber with
 ``PYTHONPATH=python python3 -m titratedsine.main --stop 40e-6``, with int_pair
 from its extracted layout. It took 26 s of wall time on one thread on a
 machine with little else running, inside the 60 s that the plan allows. The
 measuring runs of the trim are 16 us long, and took 11 to 16 s each alone and
 30 to 80 s with a whole signoff run sharing the machine. The first-cut
 schematic had taken 93 s for the same run with three other ngspice runs on the
-machine, so the two times were not taken under the same load. The whole CI
-time is recorded in section 3.
+machine, so the two times were not taken under the same load. On the slower
+day of section 3, the same 40 us run took 93 s on the design with the midrail
+snubber of design failures, section 36, and 98 s on commit 581d919 before it,
+the two run side by side with nothing else on the machine. The whole CI time
+is recorded in section 3.
 
 2. Crossings
 ============
@@ -28,61 +32,88 @@ decks that signoff wrote for the fast and slow corners, with the resistor and
 capacitor parameter files swapped: ff at 1.98 V and 70 C with res and cap
 high, and ss at 1.62 V and 0 C with res and cap low. The table below gives the
 figures. FTRIM 32 frequency and code are those of osc at the crossing's supply
-and temperature. The buffer_loop figures are from the bench's double
-injection (design failures, section 30), run after the others.
+and temperature. hold, ccii_loop and osc were run again after the midrail
+snubber of design failures, section 36, and ccii_loop then opened its loops
+held and running. The buffer_loop figures are from the bench's double
+injection (design failures, section 30), on the design before the snubber,
+and were not run again, since the buffer's midrail follower did not change
+and buffer_loop gives the same figures at the three corners in both runs of
+section 3.
 
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | Bench       | Figure                | ff, 1.62 V, 70 C | ff, res and cap    | ss, res and cap    |
 |             |                       |                  | high               | low                |
 +=============+=======================+==================+====================+====================+
-| hold        | offset_mv             | -5.00            | -4.72              | -5.13              |
+| hold        | offset_mv             | -5.03            | -4.72              | -5.11              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| ccii_loop   | phase_margin_deg      | 54.7             | 51.4               | 55.6               |
+| ccii_loop   | phase_margin_deg      | 50.4             | 46.9               | 50.3               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | buffer_loop | phase_margin_deg      | 64.5             | 76.4               | 65.9               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
 | osc         | period_spread_pct     | 0.0012           | 0.0007             | 0.0013             |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | cycle_spread_pct      | 0.45             | 0.61               | 0.011              |
+| osc         | cycle_spread_pct      | 0.40             | 0.60               | 0.011              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | freq_mhz at FTRIM 32  | 1.201            | 0.713              | 1.267              |
+| osc         | freq_mhz at FTRIM 32  | 1.192            | 0.711              | 1.263              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | trim code of the law  | 53               | 2                  | 59                 |
+| osc         | trim code of the law  | 52               | 2                  | 59                 |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | sigma_omega           | 0.079            | 0.088              | 0.078              |
+| osc         | sigma_omega           | 0.076            | 0.087              | 0.078              |
 +-------------+-----------------------+------------------+--------------------+--------------------+
-| osc         | a_over_e              | 2.62             | 2.75               | 2.42               |
+| osc         | a_over_e              | 2.52             | 2.70               | 2.40               |
 +-------------+-----------------------+------------------+--------------------+--------------------+
 
 Every locked row held at every crossing, and so did sigma_omega and
 a_over_e. The hold offset keeps at least 0.72 mV to both limits of -6 and
 -4 mV, and both passive crossings trim inside the range, ff with res and cap
-high at code 2.
+high at code 2. The worst follower loop at ff with res and cap high is
+integrator 1 at the V2 peak, 46.9 degrees.
 
 3. CI time
 ==========
 
 .ci/run prints the wall time and the CPU time (user plus sys, every process
 that the test command waits for) of the test command on its last line. On a
-clean clone of commit b9181f7 with an empty HOME and a copy of the shared
+clean clone of commit 0ecb425 with an empty HOME and a copy of the shared
 folder beside it, on the 8-core machine with nothing else running, the test
-command took 1009 s of wall time and 6497 s of CPU time (108 core-minutes),
-inside the 180 core-minutes that a 2-core CI machine allows in its
-120 minutes. It builds the netlists, the model, the int_pair layout and its
-LVS netlist, runs pytest (224 tests) and runs ``signoff run`` on both
-configurations. int_pair's spec group took 92 s and its two planted faults
-92 s, and it ended with SIGNOFF PASS. titratedsine's spec group took 620 s,
-with its 37 rows, the mismatch samples and the model bench at each corner,
-and its two planted faults 200 s. It ended with SIGNOFF OPEN, with 34 of 37
-rows met and the other three (outer_slope_match, equilibrium_sigma, which is
-out of reach on its three records, and midrail_impedance) in
-signoff/pending. An earlier clean-clone run of commit deebbd0, whose only
-difference in the configuration was that the three sample rows of the trim
-ran the trim bench a second time at each sample, took 1160 s of wall time and
-7577 s of CPU time and gave the same figures to the last digit. A last clean-clone run of commit 07b92a6, which changed only documents and
-the default time-out of the runs module, took 1023 s of wall time and 6594 s
-of CPU time (110 core-minutes) and ended with the same verdicts. The README's
-table and the datasheet's figures are those of these runs.
+command took 2027 s of wall time and 13992 s of CPU time (233 core-minutes).
+It builds the netlists, the model, the int_pair layout and its LVS netlist,
+runs pytest (224 tests) and runs ``signoff run`` on both configurations.
+int_pair's spec group took 124 s and its two planted faults 135 s, and it
+ended with SIGNOFF PASS. titratedsine's spec group took 1389 s, with its 37
+rows, the mismatch samples and the model bench at each corner, and its two
+planted faults 368 s. It ended with SIGNOFF OPEN, with 33 of 37 rows met and
+the other four (outer_slope_match, equilibrium_sigma, which is out of reach on
+its three records, midrail_impedance and peak_nominal_spread) in
+signoff/pending. The README's table and the datasheet's figures are those of
+this run.
+
+The machine ran about 1.9 times slower that day than for the runs below. Just
+after that run, ``make signoff`` (the test command less its build and pytest)
+on a clean build of commit 581d919, the design before the midrail snubber of
+design failures, section 36, took 1872 s of wall time and 12715 s of CPU time
+(212 core-minutes) on it, against 6594 s for that design's whole test command
+recorded below. Side by side on that day, with nothing else on the machine,
+osc at tt took 206 s against 178 s, the model bench at tt 692 s of CPU time
+against 641 s, and the 40 us run of section 1 93 s against 98 s, while
+ccii_loop's running passes add about 110 s at each corner. At that machine
+speed both designs exceed the 180 core-minutes that a 2-core CI machine allows
+in its 120 minutes. A first clean-clone run of commit 68fc36f, with other runs
+on the machine in its first minutes, took 2016 s and 13789 s and missed only
+peak_nominal_spread outside the pending list.
+
+The runs below were made on the design before the snubber. On a clean clone of
+commit b9181f7 the test command took 1009 s of wall time and 6497 s of CPU
+time (108 core-minutes). int_pair's spec group took 92 s and its two planted
+faults 92 s, and it ended with SIGNOFF PASS. titratedsine's spec group took
+620 s and its two planted faults 200 s, and it ended with SIGNOFF OPEN, with
+34 of 37 rows met. An earlier clean-clone run of commit deebbd0, whose only
+difference in the configuration was that the three sample rows of the trim ran
+the trim bench a second time at each sample, took 1160 s of wall time and 7577 s
+of CPU time and gave the same figures to the last digit. A last clean-clone
+run of commit 07b92a6, which changed only documents and the default time-out
+of the runs module, took 1023 s of wall time and 6594 s of CPU time
+(110 core-minutes) and ended with the same verdicts.
 
 4. Schematic netlist comparison
 ===============================
@@ -158,10 +189,11 @@ V2's own (-45.6 dBc), and the buffer's midrail VMB swung 13.6 mV peak to peak
 with 0.93 mV of second harmonic, which attempt C removed. Attempt B lowered
 the growth rate and A/E together, and at fast the amplitude at ATRIM 4 fell to
 192 mV, which no ATRIM code brings within half a step of 250 mV, so held
-stopped with an error. State D is from the clean-clone CI run of section 3.
-Its worst of the four supply and temperature points of each corner is
--40.35 dBc (tt), -40.22 dBc (slow) and -40.20 dBc (fast), so the stretch is
-met with little margin.
+stopped with an error. State D is from the clean-clone CI run of commit
+07b92a6. Its worst of the four supply and temperature points of each corner
+is -40.35 dBc (tt), -40.22 dBc (slow) and -40.20 dBc (fast), so the stretch
+is met with little margin. With the midrail snubber of design failures,
+section 36, the run of section 3 gives -40.66, -40.63 and -40.32 dBc there.
 
 6. Records of the datasheet
 ===========================
@@ -169,13 +201,14 @@ met with little margin.
 The datasheet's records that CI does not make were run on this design with
 int_pair from its extracted layout and the other blocks from their
 schematics. ``make currents`` ran the block_current bench at tt, and its sum
-of 538.39 uA equals the supply bench's figure. ``make plots_transistor`` ran
+of 535.57 uA equals the supply bench's figure. ``make plots_transistor`` ran
 the two transistor runs at tt for the start-up, spectrum and phase plots. The
 trim plot was drawn by ``tools/plot_datasheet.py --model`` from the
 model_sweep.csv of each corner's model bench of the clean-clone run of
 section 3, and the kick plot and table by ``tools/kick_startup.py --whole``
 on the same model benches, with the equilibrium spread of that run's
-startup_mismatch bench (33 model runs in 4.2 s). ``python3
+startup_mismatch bench given as ``--mean-v1 -0.10 --mean-v2 1.65 --sigma-v1
+3.95 --sigma-v2 7.39 --correlation -0.46`` (33 model runs in 4.7 s). ``python3
 tools/area_estimate.py`` read the leaf netlists of ``make netlists``. The
 noise figures are those of the noise bench in the run of section 3.
 
@@ -208,8 +241,10 @@ error from FTRIM 32 to FTRIM 0, where the transistors' 16 us record had read
 ========================================
 
 The clip current path of design failures, section 34, was judged over CI's
-ten fixed-seed samples at tt by the sign-off run of section 3, with int_pair
-extracted and the other blocks schematic. The table below gives the spread of
+ten fixed-seed samples at tt by the clean-clone sign-off run of commit
+07b92a6, before the midrail snubber of design failures, section 36, with
+int_pair extracted and the other blocks schematic. The snubber's devices
+moved the draws, so CI's samples are now other parts (section 3). The table below gives the spread of
 the conductor bench's figures and the trim bench's peak over those samples.
 
 +-----------------------------------------------+----------------+-----------+------------------+
@@ -243,7 +278,8 @@ draws.
 =============================================
 
 ``make mismatch`` ran the production trim at tt, 1.8 V and 27 C on 30
-mismatch samples with seeds 101 to 130, four at a time, with int_pair
+mismatch samples with seeds 101 to 130, four at a time, on the design before
+the midrail snubber of design failures, section 36, with int_pair
 extracted and the other blocks schematic, in 298 s of wall time. Every part
 trimmed, none was refused, and every verified peak lay inside 206 to 290 mV.
 The table below gives the spread of the figures over the 30 parts.
@@ -266,7 +302,8 @@ The table below gives the spread of the figures over the 30 parts.
 
 The trim took ATRIM 3 on 7 parts, 4 on 13, 5 on 3, 6 on 5 and 7 on 2, and
 FTRIM 25 to 27. The peak before the amplitude trim spreads 10.4 % sigma over
-mean, against the plan's 7 % that CI's ten samples meet at 5.6 %. The
+mean, against the plan's 7 %, which CI's ten samples met at 5.6 % on the same
+design and miss at 8.0 % on their new draws after the snubber. The
 sections' current gains and offsets set most of it (design failures,
 section 34), and the item stands in signoff/pending. THD after trim lies
 above -40 dBc on 11 of the 30 parts, with H2 leading, as the stretch row over
@@ -277,7 +314,8 @@ CI's samples shows.
 
 ``make crossings`` ran the production trim at 1.8 V and 27 C and then the
 held point at four crossings of process against the passives and supply,
-two at a time, in 213 s of wall time, with int_pair extracted and the other
+two at a time, in 213 s of wall time, on the design before the midrail
+snubber of design failures, section 36, with int_pair extracted and the other
 blocks schematic. The trim codes depend only on the process and the
 passives, so each pair shares its codes. The table below gives the figures.
 
@@ -297,9 +335,10 @@ passives, so each pair shares its codes. The table below gives the figures.
 +----------------------------------+-------+-------+----------------+-----------+-----------+--------+----------+
 
 The trimmed ATRIM lies at least one code from each end at every corner of
-CI (4, 3 and 6 at tt, slow and fast, section 3) and at both crossings (2 and
-6). The trimmed FTRIM lies 5 codes from the bottom and 3 from the top. With
-CI's spread of 5.6 %, a part three sigma low at the ss crossing peaks at
+CI (4, 3 and 6 at tt, slow and fast, in the run of commit 07b92a6 and in
+that of section 3) and at both crossings (2 and 6). The trimmed FTRIM lies 5
+codes from the bottom and 3 from the top. With the 5.6 % spread of CI's
+samples before the snubber, a part three sigma low at the ss crossing peaks at
 170 mV at ATRIM 4 and trims to about 225 mV at ATRIM 7. With the 10.4 % of
 the held-out run of section 9, the same part peaks at 141 mV and ATRIM 7
 gives about 187 mV, which the trim refuses. That margin therefore rests on

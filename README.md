@@ -49,45 +49,45 @@ equilibrium_sigma is out of reach on three recorded attempts.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| freq_trimmed (MHz) | 0.99 to 1.01 | 0.9996 | 1.005 | 0.9986 | int_pair extracted, other blocks schematic | trim |
-| freq_trimmed_mismatch (MHz), 10 samples | 0.99 to 1.01 | 0.9963 to 1.005 |  |  | int_pair extracted, other blocks schematic | trim |
-| freq_drift (%) | -6 to 6 | -2.704 | -2.725 | -2.795 | int_pair extracted, other blocks schematic | held |
-| amplitude (mV) | 200 to 300 | 246.7 | 247.6 | 262.3 | int_pair extracted, other blocks schematic | held |
-| thd (dBc) | at most -30 | -40.59 | -40.52 | -40.35 | int_pair extracted, other blocks schematic | held |
-| thd_stretch (dBc), stretch | at most -40 | -40.59 | -40.52 | -40.35 | int_pair extracted, other blocks schematic | held |
-| startup (us) | at most 20 | 8.108 | 7.764 | 8.784 | int_pair extracted, other blocks schematic | held |
-| supply_current (uA) | at most 650 | 538.4 |  |  | int_pair extracted, other blocks schematic | supply |
-| oscillation_typical (%) | at most 0.1 | 0.0009423 |  |  | int_pair extracted, other blocks schematic | osc |
-| limit_cycle (%) | at most 1 | 0.04889 | 0.007409 | 0.4575 | int_pair extracted, other blocks schematic | osc |
-| hold_offset (mV) | -6 to -4 | -4.921 | -5.11 | -4.917 | int_pair extracted, other blocks schematic | hold |
-| buffer_stability (deg) | at least 45 | 70.66 | 79.26 | 64.75 | int_pair extracted, other blocks schematic | buffer_loop |
-| ccii_stability (deg) | at least 45 | 51.87 | 52.88 | 50.63 | int_pair extracted, other blocks schematic | ccii_loop |
-| model_agreement (%) | -2 to 2 | 0.5079 | 0.7442 | 1.022 | model against transistors (int_pair extracted, other blocks schematic) | model |
+| freq_trimmed (MHz) | 0.99 to 1.01 | 1.005 | 1 | 1 | int_pair extracted, other blocks schematic | trim |
+| freq_trimmed_mismatch (MHz), 10 samples | 0.99 to 1.01 | 0.9991 to 1.004 |  |  | int_pair extracted, other blocks schematic | trim |
+| freq_drift (%) | -6 to 6 | -2.802 | -2.821 | -2.89 | int_pair extracted, other blocks schematic | held |
+| amplitude (mV) | 200 to 300 | 242.5 | 243 | 255.5 | int_pair extracted, other blocks schematic | held |
+| thd (dBc) | at most -30 | -40.88 | -40.88 | -40.67 | int_pair extracted, other blocks schematic | held |
+| thd_stretch (dBc), stretch | at most -40 | -40.88 | -40.88 | -40.67 | int_pair extracted, other blocks schematic | held |
+| startup (us) | at most 20 | 8.074 | 7.789 | 8.796 | int_pair extracted, other blocks schematic | held |
+| supply_current (uA) | at most 650 | 535.6 |  |  | int_pair extracted, other blocks schematic | supply |
+| oscillation_typical (%) | at most 0.1 | 6.355e-13 |  |  | int_pair extracted, other blocks schematic | osc |
+| limit_cycle (%) | at most 1 | 0.04277 | 0.006659 | 0.3992 | int_pair extracted, other blocks schematic | osc |
+| hold_offset (mV) | -6 to -4 | -4.941 | -5.156 | -4.939 | int_pair extracted, other blocks schematic | hold |
+| buffer_stability (deg) | at least 45 | 70.66 | 79.26 | 64.74 | int_pair extracted, other blocks schematic | buffer_loop |
+| ccii_stability (deg) | at least 45 | 48.32 | 45.98 | 50.36 | int_pair extracted, other blocks schematic | ccii_loop |
+| model_agreement (%) | -2 to 2 | 0.5898 | 0.8371 | 0.4309 | model against transistors (int_pair extracted, other blocks schematic) | model |
 | trim_monotonic | at least 1 | 1 | 1 | 1 | model against transistors (int_pair extracted, other blocks schematic) | model |
-| trim_step_stretch (%), stretch | at most 1.5 | 1.387 | 1.437 | 1.326 | model against transistors (int_pair extracted, other blocks schematic) | model |
-| sigma_omega | 0.07 to 0.11 | 0.08376 | 0.08524 | 0.07918 | int_pair extracted, other blocks schematic | osc |
-| a_over_e | 2.21 to 2.81 | 2.567 | 2.53 | 2.618 | int_pair extracted, other blocks schematic | osc |
-| s3_breakpoint | 0.9 to 1.1 | 0.9862 | 0.9839 | 0.9857 | int_pair extracted, other blocks schematic | osc |
-| section_conductance | at least 0.97 | 0.9908 | 0.993 | 0.9866 | int_pair extracted, other blocks schematic | conductor |
-| outer_slope_match | 0.98 to 1.02 | 0.9467, missed | 0.9668, missed | 0.9011, missed | int_pair extracted, other blocks schematic | conductor |
-| midrail_impedance (Ohm) | at most 50 | 771.2, missed | 811.3, missed | 775.8, missed | int_pair extracted, other blocks schematic | conductor |
-| clip_level_samples, 10 samples | 0.97 to 1.03 | 0.9785 to 1.013 |  |  | int_pair extracted, other blocks schematic | conductor |
+| trim_step_stretch (%), stretch | at most 1.5 | 1.38 | 1.432 | 1.315 | model against transistors (int_pair extracted, other blocks schematic) | model |
+| sigma_omega | 0.07 to 0.11 | 0.08104 | 0.0827 | 0.07616 | int_pair extracted, other blocks schematic | osc |
+| a_over_e | 2.21 to 2.81 | 2.495 | 2.465 | 2.53 | int_pair extracted, other blocks schematic | osc |
+| s3_breakpoint | 0.9 to 1.1 | 0.9876 | 0.9861 | 0.9862 | int_pair extracted, other blocks schematic | osc |
+| section_conductance | at least 0.97 | 0.9911 | 0.9932 | 0.9871 | int_pair extracted, other blocks schematic | conductor |
+| outer_slope_match | 0.98 to 1.02 | 0.9461, missed | 0.9662, missed | 0.9014, missed | int_pair extracted, other blocks schematic | conductor |
+| midrail_impedance (Ohm) | at most 50 | 720.7, missed | 748.4, missed | 732.8, missed | int_pair extracted, other blocks schematic | conductor |
+| clip_level_samples, 10 samples | 0.97 to 1.03 | 0.9808 to 1.01 |  |  | int_pair extracted, other blocks schematic | conductor |
 | clip_level_match | 0.98 to 1.02 | 0.9994 | 0.9987 | 0.9999 | int_pair extracted, other blocks schematic | conductor |
-| s2_offset (mV) | -0.5 to 0.5 | 0.006929 | -0.07619 | 0.1354 | int_pair extracted, other blocks schematic | ccii_loop |
-| s3_offset (mV) | -0.5 to 0.5 | 0.0018 | 0.07358 | -0.06148 | int_pair extracted, other blocks schematic | ccii_loop |
+| s2_offset (mV) | -0.5 to 0.5 | 0.007661 | -0.07454 | 0.1364 | int_pair extracted, other blocks schematic | ccii_loop |
+| s3_offset (mV) | -0.5 to 0.5 | 0.002436 | 0.07506 | -0.0607 | int_pair extracted, other blocks schematic | ccii_loop |
 | atrim_table (%) | 0 to 1 | 0.05738 | 0.08742 | 0.1653 | int_pair extracted, other blocks schematic | bias |
 | reference_start | 0.99 to 1.01 | 1 | 1 | 1 | int_pair extracted, other blocks schematic | bias |
-| release_injection_v1 (mV) | -0.5 to 0.5 | -0.2153 | -0.1528 | -0.2788 | int_pair extracted, other blocks schematic | retrim |
-| release_injection_v2 (mV) | -0.5 to 0.5 | -0.3301 | -0.2417 | -0.4856 | int_pair extracted, other blocks schematic | retrim |
-| retrim_held_v1 (mV) | -0.1 to 0.1 | 0.0001 | 0.0002 | 0.0005 | int_pair extracted, other blocks schematic | retrim |
-| retrim_held_v2 (mV) | -0.1 to 0.1 | 0.0003 | 0.0001 | 0.002 | int_pair extracted, other blocks schematic | retrim |
-| retrim_startup (us) | at most 20 | 8.597 | 10.97 | 7.204 | int_pair extracted, other blocks schematic | retrim |
+| release_injection_v1 (mV) | -0.5 to 0.5 | -0.2192 | -0.1696 | -0.2805 | int_pair extracted, other blocks schematic | retrim |
+| release_injection_v2 (mV) | -0.5 to 0.5 | -0.3018 | -0.2315 | -0.3646 | int_pair extracted, other blocks schematic | retrim |
+| retrim_held_v1 (mV) | -0.1 to 0.1 | 0 | 0.0001 | 0.0005 | int_pair extracted, other blocks schematic | retrim |
+| retrim_held_v2 (mV) | -0.1 to 0.1 | 0.0003 | -0.0001 | 0.0021 | int_pair extracted, other blocks schematic | retrim |
+| retrim_startup (us) | at most 20 | 8.656 | 11.02 | 7.201 | int_pair extracted, other blocks schematic | retrim |
 | retrim_clean_start | 0 to 0 | 0 | 0 | 0 | int_pair extracted, other blocks schematic | retrim |
-| equilibrium_sigma (mV), out of reach, 10 samples, sigma | at most 1 | 3.219, missed |  |  | int_pair extracted, other blocks schematic | startup_mismatch |
-| peak_nominal_spread, 10 samples, sigma/mean | at most 0.07 | 0.05621 |  |  | int_pair extracted, other blocks schematic | trim |
-| amplitude_samples (mV), 10 samples | 206 to 290 | 240.9 to 262.5 |  |  | int_pair extracted, other blocks schematic | trim |
-| thd_samples_stretch (dBc), stretch, 10 samples | at most -40 | -41.33 to -36.57, missed |  |  | int_pair extracted, other blocks schematic | trim |
-| startup_samples (us), 10 samples | at most 20 | 7.046 to 9.744 |  |  | int_pair extracted, other blocks schematic | startup_mismatch |
+| equilibrium_sigma (mV), out of reach, 10 samples, sigma | at most 1 | 3.947, missed |  |  | int_pair extracted, other blocks schematic | startup_mismatch |
+| peak_nominal_spread, 10 samples, sigma/mean | at most 0.07 | 0.08039, missed |  |  | int_pair extracted, other blocks schematic | trim |
+| amplitude_samples (mV), 10 samples | 206 to 290 | 242.6 to 265.2 |  |  | int_pair extracted, other blocks schematic | trim |
+| thd_samples_stretch (dBc), stretch, 10 samples | at most -40 | -42.28 to -37.92, missed |  |  | int_pair extracted, other blocks schematic | trim |
+| startup_samples (us), 10 samples | at most 20 | 6.283 to 10.76 |  |  | int_pair extracted, other blocks schematic | startup_mismatch |
 | poly_noise | 0.9 to 1.1 | 1 | 1 | 1 | int_pair extracted, other blocks schematic | noise |
 
 The figures come from the whole sign-off run of the clean-clone .ci/run
