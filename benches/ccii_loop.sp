@@ -133,8 +133,8 @@ set midpoint = $&midpoint
 * held: EN low, both states on the hold, as while the trim codes change.
 * run: EN high, both states held at VMID by the sources, so VM carries the
 * core's resistors unbootstrapped. v1p to v2n move one state by 100 mV, to a
-* swing peak. S2 and S3 clip there and have no loop, so those passes measure
-* the five followers that never clip.
+* swing peak. S3 clips at the V1 peak above VM and S2 at the one below, and a
+* clipped section has no loop, so those two passes leave it out.
 set worst = 999
 set worst_held = 999
 set worst_running = 999
@@ -161,17 +161,19 @@ foreach pass held run v1p v1n v2p v2n
   alter ven dc = $&level
   alter vst1 dc = $&state1
   alter vst2 dc = $&state2
+  set loops = ( int1 int2 s1 s2 s3 vm vmb )
   if $index = 0
     alter rst1 = 1e12
     alter rst2 = 1e12
-    set loops = ( int1 int2 s1 s2 s3 vm vmb )
   else
     alter rst1 = 1e-3
     alter rst2 = 1e-3
-    set loops = ( int1 int2 s1 vm vmb )
   end
-  if $index = 1
-    set loops = ( int1 int2 s1 s2 s3 vm vmb )
+  if $index = 2
+    set loops = ( int1 int2 s1 s2 vm vmb )
+  end
+  if $index = 3
+    set loops = ( int1 int2 s1 s3 vm vmb )
   end
 
   foreach name $loops

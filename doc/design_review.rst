@@ -356,8 +356,9 @@ crossings of process against the passives, supply and temperature. A reviewer
 who had no part in the plan then worked the findings by hand and with short
 runs of single leaves and mirrors (findings 52 to 57). The following table
 gives the findings that this project answers and how each is covered.
-Findings 49 to 51, 54 and 59 concern the V1 servo and integrator 2's X stage,
-which are not built yet.
+Findings 49, 51, 54 and 59 concern the V1 servo and integrator 2's X stage,
+which are not built yet. Finding 50, the leaves' inner nodes without estimated
+wire loads, is not built yet either and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

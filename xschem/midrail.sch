@@ -103,12 +103,14 @@ N 680 -220 680 -190 {lab=nz}
 N 680 -130 680 -100 {lab=ng}
 C {lab_wire.sym} 680 -205 3 0 {name=l13 lab=nz}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -250 0 0 {name=CC W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {dominant pole at ng} 740 -290 0 0 0.2 0.2 {}
+T {dominant pole at ng,
+12 um for a crossover
+near 13 MHz} 820 -272 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 680 -160 2 0 {name=RZ L=86 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {lab_pin.sym} 700 -160 0 1 {name=l14 lab=vss}
 T {about 20 kOhm, zero near
-27 MHz lifts the
-crossover} 740 -170 0 0 0.2 0.2 {}
+27 MHz adds phase at
+the crossover} 740 -170 0 0 0.2 0.2 {}
 
 N 820 30 820 60 {lab=nb}
 N 820 120 820 190 {lab=vss}
