@@ -74,29 +74,33 @@ integrator 1 at the V2 peak, 46.9 degrees.
 
 .ci/run prints the wall time and the CPU time (user plus sys, every process
 that the test command waits for) of the test command on its last line. On a
-clean clone of commit 0ecb425 with an empty HOME and a copy of the shared
+clean clone of commit c502d88 with an empty HOME and a copy of the shared
 folder beside it, on the 8-core machine with nothing else running, the test
-command took 2027 s of wall time and 13992 s of CPU time (233 core-minutes).
+command took 2153 s of wall time and 14860 s of CPU time (248 core-minutes).
 It builds the netlists, the model, the int_pair layout and its LVS netlist,
 runs pytest (224 tests) and runs ``signoff run`` on both configurations.
-int_pair's spec group took 124 s and its two planted faults 135 s, and it
-ended with SIGNOFF PASS. titratedsine's spec group took 1389 s, with its 37
+int_pair's spec group took 126 s and its two planted faults 124 s, and it
+ended with SIGNOFF PASS. titratedsine's spec group took 1503 s, with its 37
 rows, the mismatch samples and the model bench at each corner, and its two
-planted faults 368 s. It ended with SIGNOFF OPEN, with 33 of 37 rows met and
+planted faults 391 s. It ended with SIGNOFF OPEN, with 33 of 37 rows met and
 the other four (outer_slope_match, equilibrium_sigma, which is out of reach on
 its three records, midrail_impedance and peak_nominal_spread) in
 signoff/pending. The README's table and the datasheet's figures are those of
-this run.
+this run. The clean-clone run of commit 0ecb425 before it, whose ccii_loop
+left S2 and S3 out of the swing-peak passes, took 2027 s of wall time and
+13992 s of CPU time (233 core-minutes) and gave the same table to the last
+digit.
 
 The machine ran about 1.9 times slower that day than for the runs below. Just
-after that run, ``make signoff`` (the test command less its build and pytest)
-on a clean build of commit 581d919, the design before the midrail snubber of
-design failures, section 36, took 1872 s of wall time and 12715 s of CPU time
-(212 core-minutes) on it, against 6594 s for that design's whole test command
-recorded below. Side by side on that day, with nothing else on the machine,
-osc at tt took 206 s against 178 s, the model bench at tt 692 s of CPU time
-against 641 s, and the 40 us run of section 1 93 s against 98 s, while
-ccii_loop's running passes add about 110 s at each corner. At that machine
+after the run of commit 0ecb425, ``make signoff`` (the test command less its
+build and pytest) on a clean build of commit 581d919, the design before the
+midrail snubber of design failures, section 36, took 1872 s of wall time and
+12715 s of CPU time (212 core-minutes) on it, against 6594 s for that design's
+whole test command recorded below. Side by side on that day, with nothing else
+on the machine, osc at tt took 206 s against 178 s, the model bench at tt 692
+s of CPU time against 641 s, and the 40 us run of section 1 93 s against 98 s,
+while ccii_loop's running passes of that commit add about 110 s at each
+corner, before the S2 and S3 passes of c502d88 were added. At that machine
 speed both designs exceed the 180 core-minutes that a 2-core CI machine allows
 in its 120 minutes. A first clean-clone run of commit 68fc36f, with other runs
 on the machine in its first minutes, took 2016 s and 13789 s and missed only
